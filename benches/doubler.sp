@@ -1,0 +1,46 @@
+insdbl doubler: the macro from a 50 ohm sine into a 50 fF load inverter, test logic idle
+* Prints ratio, duty_pct, fin_suppression_db, h4_suppression_db (from the
+* harmonic extractor, the bench's post script) and supply_mw (here).
+.param vin_pp=0.6 fin=6e8
+.include ../cells/insdbl_top.spice
+
+* Supply; the load inverter has its own supply so that only the macro's
+* currents are counted (the 20 uA reference is drawn from vdd too).
+vdd vdd 0 {vdd}
+vload vddl 0 {vdd}
+* LO: a sine of vin_pp open-circuit behind 50 ohm.
+vsrc src 0 sin(0 {vin_pp/2} {fin})
+rsrc src rf_in 50
+* Bias reference: 20 uA from vdd, sunk by the macro.
+ibias vdd ibias 20u
+* Test logic idle: test_en held low, prescalers gated.
+vten test_en 0 0
+xtop vdd 0 rf_in ibias test_en lo_out clk_in8 clk_out8 insdbl_top
+* 50 fF gate load standing for the mixer LO buffer: N 10/0.15, P 22/0.15
+* (gate area 4.8 um2; ~50 fF with overlaps at 1.8 V).
+xln lo_b lo_out 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps=44.58 pd=44.58
+* Loads of the prescaler outputs: one digital input each.
+cci8 clk_in8 0 2f
+cco8 clk_out8 0 2f
+
+* Start from the settled bias of the slow nodes (DR-7): Cc's gate node, the
+* triangle, the reference and the comparator's AC-coupled gate sit near VDD/2.
+.ic v(xtop.xin.g)={vdd/2} v(xtop.bufo)={vdd/2} v(xtop.xcore.tri)={vdd/2}
++ v(xtop.xcore.xcmp.ref)={vdd/2} v(xtop.xcore.xcmp.cg)={vdd/2}
+
+.tran 1p 80n 0 4p
+.save v(lo_out) i(vdd) v(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+* Supply power over the last 40 ns (whole input periods at every fin within
+* 0.1%), every current from vdd, the 20 uA reference included.
+meas tran iavg avg i(vdd) from=40n to=80n
+meas tran vavg avg v(vdd) from=40n to=80n
+let supply_mw = -1000*iavg*vavg
+echo "supply_mw = $&supply_mw"
+wrdata lo_out.txt v(lo_out)
+.endc
+.end

@@ -1,0 +1,140 @@
+insdbl self-test: insdbl_top with the self-test logic (rtl/selftest.sv) in d_cosim (Icarus)
+* Scenarios ({scenario}): 0 a working macro, 1 a dead input (no LO, only a leak and noise at rf_in),
+* 2 a stuck output (lo_out shorted to vss in the bench). The tester raises test_en at {ten} and reads
+* done, fail and count[3:0] on tck.
+* Prints:
+*   wrong_verdicts  0 when, at the stop time, done is high and fail is as expected (pass for 0, fail for
+*                   1 and 2); else 1. An unknown (X) output counts as wrong.
+*   done_cycles     tck rising edges after test_en, up to and including the one on which done rose;
+*                   99 where done never rose.
+*   count           the frozen count on count[3:0] at the stop time; 99 where a bit is unknown.
+* The logic is compiled by `make rtl` into build/rtl/selftest.vvp. Run through signoff, which puts the
+* project's root in for $ROOT.
+
+.param scenario=0 vin_pp=0.6 fin=6e8
+
+* Tester timing: tck at 20 MHz and test_en, both with 1 ns edges. The first tck edge comes 2 ns after
+* test_en, the phase that counts the most tck edges before done.
+.param ttck=50n tedge=1n ten=10n ttck0={ten + 2n}
+* Stop 7 tck cycles after test_en with an input, 8.5 with a dead input (the timeout is the 7th edge, the
+* 8th if the first synchroniser flop misses the first edge; the 9th edge is still inside the run).
+.param tstop={scenario == 1 ? ten + 8.5*ttck : ten + 7*ttck}
+.csparam scen={scenario}
+.csparam vmid={vdd/2}
+
+* The macro
+.include ../cells/insdbl_top.spice
+xtop vdd vss rf_in ibias test_en lo_out clk_in8 clk_out8 insdbl_top
+
+* Supply through a small source resistance; vss is the bench ground.
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+vgnd vss 0 0
+
+* Bias reference: 20 uA from vdd into the ibias pin, which the macro sinks.
+ibias vdd ibias 20u
+
+* LO source, 50 ohm, open-circuit {vin_pp} peak to peak at {fin}. With a dead input (scenario 1) there is
+* no LO: a leak of 10 mVpp at {fin} (30 dB under the smallest input, 0.3 Vpp) plus gaussian noise of
+* 1 mV rms open-circuit, new every 50 ps, from trrandom (it repeats with ngspice's seed; trnoise does
+* not). The noise enters in Norton form, 20 uA rms into rf_in across the same 50 ohm: a trrandom
+* voltage source in series with the sine stopped ngspice with "Timestep too small" at the first edge
+* of done. Its steps start 7.3 ps off the whole-ns grid of the tester's edges, so that no two
+* breakpoints fall together. Without a dead input it is zero and steps once a microsecond.
+vrf rf_src 0 dc 0 sin(0 {scenario == 1 ? 5m : vin_pp/2} {fin})
+rrf rf_src rf_in 50
+inoise 0 rf_in dc 0 trrandom(2 {scenario == 1 ? 50p : 1u} 7.3p {scenario == 1 ? 20u : 0} 0)
+
+* Output load: the mixer LO buffer's first inverter, about 50 fF of gate.
+xmln lo_load lo_out vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xmlp lo_load lo_out vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
+* A stuck output (scenario 2): lo_out shorted to vss by 1 ohm; open (1 Tohm) otherwise.
+rstuck lo_out vss {scenario == 2 ? 1 : 1e12}
+
+* Tester pins: sources with 1 ns edges through 50 ohm, onto the pin and wire capacitance.
+vtck tck_src 0 pulse(0 {vdd} {ttck0} {tedge} {tedge} {ttck/2 - tedge} {ttck})
+rtck tck_src tck 50
+ctck tck vss 20f
+vten ten_src 0 pulse(0 {vdd} {ten} {tedge} {tedge} 1 2)
+rten ten_src test_en 50
+cten test_en vss 20f
+
+* Prescaler outputs into the logic: its clock pins and wire, about 10 fF each.
+cin8 clk_in8 vss 10f
+cout8 clk_out8 vss 10f
+
+* The self-test logic. Bridges at vdd/2 with 10 ps delays (XSPICE defaults to 1 ns).
+aadc [clk_in8 clk_out8 tck test_en] [d_clk_in8 d_clk_out8 d_tck d_test_en] adc_mid
+.model adc_mid adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+* Power-up: the logic's test_en input is unknown for the first ns, then follows test_en. Icarus starts
+* every input at 0 with no event, so without this the low test_en would never clear the registers
+* (a flop's asynchronous clear acts on a level; the RTL's on an edge) and they would stay unknown.
+vpor por 0 pwl(0 {vdd/2} 1n {vdd/2} 1.01n 0)
+apor [por] [d_por] adc_band
+.model adc_band adc_bridge (in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
+aen [d_test_en d_por] d_test_en_l or_fast
+.model or_fast d_or (rise_delay=10p fall_delay=10p)
+* d_cosim: inputs and outputs in the module's port order, buses MSB first.
+alogic [d_clk_in8 d_clk_out8 d_tck d_test_en_l] [d_done d_fail d_c3 d_c2 d_c1 d_c0] selftest_ivl
+.model selftest_ivl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest.vvp"] delay=10p
+adac [d_done d_fail d_c3 d_c2 d_c1 d_c0] [done fail c3 c2 c1 c0] dac_rail
+.model dac_rail dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
+
+* ---- Initial conditions for the slow nodes of the analog top go here (.ic v(xtop....)=...). ----
+* ---- end of initial conditions ----
+
+.tran 5p {tstop} 0 10p
+.save v(done) v(fail) v(c3) v(c2) v(c1) v(c0) v(tck) v(test_en)
+
+.control
+run
+let n = length(time)
+let vlast = n - 1
+* A level is known where it is at least 20% of vdd away from vdd/2 (the dac's unknown level).
+let band = 0.4 * vmid
+
+* test_en and done: time of the first sample above vdd/2; 1 s where there is none.
+let t_en = vecmin(time + (1 - (v(test_en) gt vmid)))
+let t_done = vecmin(time + (1 - (v(done) gt vmid)))
+
+* tck rising edges after test_en up to and including done's own edge.
+let tck_hi = v(tck) gt vmid
+let rises = tck_hi[1, n - 1] gt tck_hi[0, n - 2]
+let t_rise = time[1, n - 1]
+let counted = rises * (t_rise gt t_en) * (t_rise le t_done)
+let done_cycles = 99
+if t_en < 1
+  if t_done < 1
+    let done_cycles = floor(mean(counted) * (n - 1) + 0.5)
+  end
+end
+
+* Levels at the stop time: 1 high, 0 low, -1 unknown.
+let done_end = v(done)[vlast]
+let fail_end = v(fail)[vlast]
+let done_lvl = (done_end gt vmid + band) - (abs(done_end - vmid) lt band)
+let fail_lvl = (fail_end gt vmid + band) - (abs(fail_end - vmid) lt band)
+let expect_fail = scen ne 0
+let wrong_verdicts = 1
+if done_lvl = 1
+  if fail_lvl = expect_fail
+    let wrong_verdicts = 0
+  end
+end
+
+let b3 = v(c3)[vlast]
+let b2 = v(c2)[vlast]
+let b1 = v(c1)[vlast]
+let b0 = v(c0)[vlast]
+let unknown_bits = (abs(b3 - vmid) lt band) + (abs(b2 - vmid) lt band) + (abs(b1 - vmid) lt band) + (abs(b0 - vmid) lt band)
+let count = 8 * (b3 gt vmid) + 4 * (b2 gt vmid) + 2 * (b1 gt vmid) + (b0 gt vmid)
+if unknown_bits > 0
+  let count = 99
+end
+
+echo "wrong_verdicts = $&wrong_verdicts"
+echo "done_cycles = $&done_cycles"
+echo "count = $&count"
+.endc
+
+.end

@@ -1,0 +1,50 @@
+* insdbl_squarer: turns the input stage's amplified sine into a rail-to-rail
+* square, and feeds the integrator driver, the direct path and the input
+* prescaler's tap.
+* in: insdbl_inbuf's out. sq_int: drives R1 of the integrator. sq_dir: the
+* direct path's start (same phase as sq_int). sq_tap: the input prescaler's
+* clock, taken through a Schmitt trigger at the input stage's output so that
+* a dead input's amplified noise can't clock it (review case: a dead input
+* must not pass the self-test).
+.subckt insdbl_squarer vdd vss in sq_int sq_dir sq_tap
+* s1: same ratio and L as the input stage (centred cell, VM within 10 mV of
+* VDD/2 at all three corners), 4 units: its trip point tracks the input
+* stage's bias, and its area holds sigma(VM) to the mismatch budget (DR-6).
+XM1n n1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM1p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XM1pl n1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* s2: the centred cell with its pfet_01v8 widened from 12 to 18 um, so that
+* its rise and fall into the two drivers' 60 fF match (doubler bench: 63 ps
+* rise against 50 ps fall at 12 um, a 13 ps duty error); its input is
+* already near rail-to-rail, so its own trip point weighs little.
+XM2n sq n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM2p sq n1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
+XM2pl sq n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Integrator driver: into R1 = 1 kohm. Ron of N 16/0.15 about 60 ohm and of
+* P 44/0.15 about 60 ohm, so the driver adds under 7% to R1 and its up and
+* down resistances and edges match (at 36 um its rise was 5 ps slower).
+XMin sq_int sq vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMip sq_int sq vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 as=12.76 ad=12.76 ps=88.58 pd=88.58
+* Direct-path driver: the integrator driver scaled by 1/4, into the XOR's
+* direct-path inverter (same delay as the big one into its resistive load).
+XMdn sq_dir sq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMdp sq_dir sq vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
+* Schmitt trigger on in (six devices): thresholds about VDD/2 +- 0.2 V, far
+* above the amplified noise of a dead input (~0.25 mV) and far below the
+* smallest signal there (+-0.75 V at 0.3 Vpp in). Minimum-size devices: it
+* only clocks the prescaler.
+XMs1 sa in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs2 sb in sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs3 sa sb vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs4 sc in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMs5 sb in sc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMs6 sc sb vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Tap buffer: restores the Schmitt's edges and drives the prescaler's gate.
+XMtn sq_tap sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMtp sq_tap sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Estimated wire loads (until the block is drawn).
+Cw_n1 n1 vss 2f
+Cw_sq sq vss 4f
+Cw_int sq_int vss 5f
+Cw_dir sq_dir vss 3f
+.ends insdbl_squarer
