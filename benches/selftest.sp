@@ -36,14 +36,12 @@ ibias vdd ibias 20u
 
 * LO source, 50 ohm, open-circuit {vin_pp} peak to peak at {fin}. With a dead input (scenario 1) there is
 * no LO: a leak of 10 mVpp at {fin} (30 dB under the smallest input, 0.3 Vpp) plus gaussian noise of
-* 1 mV rms open-circuit, new every 50 ps, from trrandom (it repeats with ngspice's seed; trnoise does
-* not). The noise enters in Norton form, 20 uA rms into rf_in across the same 50 ohm: a trrandom
-* voltage source in series with the sine stopped ngspice with "Timestep too small" at the first edge
-* of done. Its steps start 7.3 ps off the whole-ns grid of the tester's edges, so that no two
-* breakpoints fall together. Without a dead input it is zero and steps once a microsecond.
-vrf rf_src 0 dc 0 sin(0 {scenario == 1 ? 5m : vin_pp/2} {fin})
+* 1 mV rms, new every 50 ps, from trrandom in series (it repeats with ngspice's seed; trnoise does not,
+* and a current source's trrandom keeps its first value in this ngspice). Its steps start 7.3 ps off
+* the whole-ns grid of the tester's edges. Without a dead input it is zero and steps once a microsecond.
+vrf rf_sin 0 dc 0 sin(0 {scenario == 1 ? 5m : vin_pp/2} {fin})
+vnoise rf_src rf_sin dc 0 trrandom(2 {scenario == 1 ? 50p : 1u} 7.3p {scenario == 1 ? 1m : 0} 0)
 rrf rf_src rf_in 50
-inoise 0 rf_in dc 0 trrandom(2 {scenario == 1 ? 50p : 1u} 7.3p {scenario == 1 ? 20u : 0} 0)
 
 * Output load: the mixer LO buffer's first inverter, about 50 fF of gate.
 xmln lo_load lo_out vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
@@ -83,6 +81,10 @@ adac [d_done d_fail d_c3 d_c2 d_c1 d_c0] [done fail c3 c2 c1 c0] dac_rail
 * ---- Initial conditions for the slow nodes of the analog top go here (.ic v(xtop....)=...). ----
 * ---- end of initial conditions ----
 
+* minbreak: with trrandom's breakpoints, an XSPICE event could land within 1e-22 s of a time point and
+* stop ngspice with "Timestep too small" (seen at the done edge, for some trrandom delays); breakpoints
+* closer than 0.1 ps are merged instead.
+.option minbreak=1e-13
 .tran 5p {tstop} 0 10p
 .save v(done) v(fail) v(c3) v(c2) v(c1) v(c0) v(tck) v(test_en)
 

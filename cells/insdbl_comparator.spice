@@ -14,25 +14,26 @@
 * ref-side gate's charge kick: ~1 fC per crossing is ~1 mV, ~3 ps (DR-4).
 XR2 tri ref vss sky130_fd_pr__res_high_po_0p35 l=20 mult=1
 XC2 ref vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mult=1
-* Tail mirror: ibias into a diode, mirrored x46 to 920 uA. L = 0.5 um for
-* output resistance; the tail keeps Vds >= Vdsat + 50 mV with tri at 0.81 V
-* (ss_cold) while the pair's Vgs stays near 0.65 V.
+* Tail mirror: ibias into a diode of one 2/0.5 finger, mirrored by 23 equal
+* fingers to 460 uA (equal fingers keep the ratio: one 46 um device falls in
+* another model bin, entry G-N92-0.5). L = 0.5 um for output resistance.
 XM5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM6 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=92 l=0.5 as=26.68 ad=26.68 ps=184.58 pd=184.58
-* Pair: nfet_01v8_lvt 24/0.35 each (8.4 um2), 460 uA each: gm/ID ~ 8,
-* gm ~ 3.7 mS; at this current density the pair stays linear over the
-* +-0.13 V triangle, so the drain's rise and fall match (comparator bench:
-* rise - fall 17 ps at 115 uA each, 2 ps here).
+XM6 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=46 l=0.5 nf=23 as=6.96 ad=6.96 ps=54.96 pd=54.96
+* Pair: nfet_01v8_lvt 24/0.35 each (8.4 um2), 230 uA each: gm/ID ~ 11,
+* gm ~ 2.5 mS (entry G-NL24-0.35), linear over the +-0.13 V triangle.
 * M1 takes ref (its drain is the mirror's diode, a low-impedance node, so
 * little kick reaches C2); M2 takes tri, whose drain kick lands on C1.
 XM1 d1 ref tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 as=6.96 ad=6.96 ps=48.58 pd=48.58
 XM2 d2 tri tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 as=6.96 ad=6.96 ps=48.58 pd=48.58
-* Mirror: pfet_01v8_lvt 6/0.35 at 460 uA: small, so that the mirror's pole
-* (its gates on d1) is fast and the drain's rise matches its fall.
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XM4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
-* RL: 2 kohm between the drains (res_high_po 1.41 um wide, 8 um long):
-* G = gm RL ~ 3, and with Co ~ 15 fF a node time constant of ~30 ps.
+* Mirror: pfet_01v8_lvt 16/0.35 at 230 uA (~14 uA/um, Vsg ~ 0.8 V at tt,
+* entry G-PL6-0.35 scaled): the drains sit near 1 V, the pair's Vds well
+* above Vdsat. A 6 um mirror at 460 uA needed Vsg = 1.26 V and left the tail
+* in triode (cmp_headroom.csv, H-tt).
+XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* RL: 2 kohm between the drains (res_high_po 1.41 um wide, 8 um long). The
+* diode node stays at AC ground for the differential signal, so only the
+* output device's half of it flows in RL: G = gm RL / 2 ~ 2.5.
 XRL d2 d1 vss sky130_fd_pr__res_high_po_1p41 l=8 mult=1
 * Cac: 0.4 pF (14.1 um square), top plate on the drain; with Rfo/(1+A) at the
 * inverter's input, a high-pass corner near 10 MHz, far under fin.
@@ -44,9 +45,9 @@ XCac d2 cg sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 mult=1
 XRfo cg co vss sky130_fd_pr__res_high_po_0p35 l=50 mult=1
 * Output inverter: 4 units of the centred cell (VM within 10 mV of VDD/2 at
 * the three corners, DR-5), deciding on the drain's ramp of G s.
-XM7n co cg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM7p co cg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XM7pl co cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM7n co cg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
+XM7p co cg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 as=1.305 ad=0.87 ps=10.74 pd=7.16
+XM7pl co cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=4 as=0.435 ad=0.29 ps=4.74 pd=3.16
 * Second inverter: squares the first one's edge. N 2/0.15, P 6/0.15: a light
 * load on co (the first inverter's lag grows with it), and a ratio of 3 for
 * equal rise and fall (the centred cell here rose 19 ps slower than it fell).

@@ -10,16 +10,16 @@
 * s1: same ratio and L as the input stage (centred cell, VM within 10 mV of
 * VDD/2 at all three corners), 4 units: its trip point tracks the input
 * stage's bias, and its area holds sigma(VM) to the mismatch budget (DR-6).
-XM1n n1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM1p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XM1pl n1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM1n n1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
+XM1p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 as=1.305 ad=0.87 ps=10.74 pd=7.16
+XM1pl n1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=4 as=0.435 ad=0.29 ps=4.74 pd=3.16
 * s2: the centred cell with its pfet_01v8 widened from 12 to 18 um, so that
 * its rise and fall into the two drivers' 60 fF match (doubler bench: 63 ps
 * rise against 50 ps fall at 12 um, a 13 ps duty error); its input is
 * already near rail-to-rail, so its own trip point weighs little.
-XM2n sq n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM2p sq n1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 as=5.22 ad=5.22 ps=36.58 pd=36.58
-XM2pl sq n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM2n sq n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32
+XM2p sq n1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 as=3.262 ad=2.61 ps=25.4 pd=20.32
+XM2pl sq n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 as=0.725 ad=0.58 ps=7.9 pd=6.32
 * Integrator driver: into R1 = 1 kohm. Ron of N 16/0.15 about 60 ohm and of
 * P 44/0.15 about 60 ohm, so the driver adds under 7% to R1 and its up and
 * down resistances and edges match (at 36 um its rise was 5 ps slower).
@@ -29,16 +29,18 @@ XMip sq_int sq vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 as=12.76 ad=12.76 ps=
 * direct-path inverter (same delay as the big one into its resistive load).
 XMdn sq_dir sq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMdp sq_dir sq vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
-* Schmitt trigger on in (six devices): thresholds about VDD/2 +- 0.2 V, far
-* above the amplified noise of a dead input (~0.25 mV) and far below the
-* smallest signal there (+-0.75 V at 0.3 Vpp in). Minimum-size devices: it
-* only clocks the prescaler.
+* Schmitt trigger on in (six devices): thresholds about VDD/2 +- 0.25 V, far
+* above the amplified noise or leak of a dead input (a few tens of mV there)
+* and below the smallest signal (+-0.5 V at 0.3 Vpp in, ss_cold). Stacks of
+* 1/0.15 (N) and 2/0.15 (P); the feedback devices at the kit's least width
+* set the hysteresis (with 1 um and 2 um feedback it was +-0.34 V at tt and
+* +0.38/-0.45 V at ss_cold, more than the signal there).
 XMs1 sa in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMs2 sb in sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMs3 sa sb vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs3 sa sb vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMs4 sc in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMs5 sb in sc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMs6 sc sb vss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMs6 sc sb vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 * Tap buffer: restores the Schmitt's edges and drives the prescaler's gate.
 XMtn sq_tap sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMtp sq_tap sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

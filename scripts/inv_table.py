@@ -18,7 +18,6 @@ Usage: python3 scripts/inv_table.py
 import os
 import sys
 
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402

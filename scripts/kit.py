@@ -91,12 +91,21 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def mos(name, d, g, s, b, model, w, l, m=1):
-    """One kit MOSFET (W, L in um) with its junction areas and perimeters (0.29 um diffusion length)."""
-    a = 0.29 * w
-    p = 2 * (w + 0.29)
-    return (f"X{name} {d} {g} {s} {b} {model} w={w:g} l={l:g} m={m} "
-            f"as={a:.4g} ad={a:.4g} ps={p:.4g} pd={p:.4g}")
+def mos(name, d, g, s, b, model, w, l, m=1, nf=1):
+    """One kit MOSFET (W, L in um; W the total over nf fingers) with its junction areas and perimeters.
+
+    Each diffusion strip is 0.29 um long and W/nf wide, its perimeter the strip's whole outline. One finger: one
+    strip each side. nf fingers: nf + 1 strips, the drain on the inner ones (nf/2 of them for an even nf), the
+    source on the rest.
+    """
+    wf = w / nf
+    n_d = nf // 2 if nf % 2 == 0 else (nf + 1) // 2
+    n_s = nf + 1 - n_d
+    a_d, a_s = n_d * 0.29 * wf, n_s * 0.29 * wf
+    p_d, p_s = n_d * 2 * (wf + 0.29), n_s * 2 * (wf + 0.29)
+    fingers = f" nf={nf}" if nf != 1 else ""
+    return (f"X{name} {d} {g} {s} {b} {model} w={w:g} l={l:g} m={m}{fingers} "
+            f"as={a_s:.4g} ad={a_d:.4g} ps={p_s:.4g} pd={p_d:.4g}")
 
 
 def inst_path(xname, model):
@@ -104,8 +113,11 @@ def inst_path(xname, model):
     return f"@m.x{xname.lower()}.m{model}"
 
 
+# "Transient op started": every DC method failed and ngspice fell back to a transient operating point, which
+# can leave a circuit in a state it would never settle to; a table must not take its figures from one.
 _ERR = re.compile(r"^(error|.*\berror\b:|.*could not find a valid modelname|.*singular matrix|"
-                  r".*timestep too small|.*no such vector|.*measure.*failed|.*\bfailed!)", re.I | re.M)
+                  r".*timestep too small|.*no such vector|.*measure.*failed|.*\bfailed!|"
+                  r".*transient op started)", re.I | re.M)
 
 
 def run(decks, expect_files=None):
