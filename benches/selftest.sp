@@ -78,8 +78,11 @@ alogic [d_clk_in8 d_clk_out8 d_tck d_test_en_l] [d_done d_fail d_c3 d_c2 d_c1 d_
 adac [d_done d_fail d_c3 d_c2 d_c1 d_c0] [done fail c3 c2 c1 c0] dac_rail
 .model dac_rail dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
 
-* ---- Initial conditions for the slow nodes of the analog top go here (.ic v(xtop....)=...). ----
-* ---- end of initial conditions ----
+* The run starts from the operating point with test_en low: every self-biased stage at its own bias,
+* the prescalers gated. With no LO (scenario 1) the prescaler's Schmitt trigger sits inside its
+* hysteresis, where the operating point may find its unstable middle state; a real macro has settled
+* into one of its two states while the supply came up, so the Schmitt's output starts low.
+.nodeset v(xtop.xcore.xsq.sb)=0
 
 * minbreak: with trrandom's breakpoints, an XSPICE event could land within 1e-22 s of a time point and
 * stop ngspice with "Timestep too small" (seen at the done edge, for some trrandom delays); breakpoints

@@ -1,7 +1,8 @@
 insdbl squarer block bench: duty of the squared input (DR-5)
 * The input stage and the squarer from a 50 ohm sine, sq_int into the
 * integrator, sq_dir into the XOR's direct-path inverter, sq_tap into a gate.
-* Prints duty_pct (sq_int, mean over 10 periods), duty_err_ps (its high time
+* The input stage's bias settles from its .ic for ~120 ns before the
+* measured periods (80 to 90). Prints duty_pct (sq_int, mean over 10 periods), duty_err_ps (its high time
 * minus T/2: the squared input's share of dw), dir_err_ps (the same for
 * sq_dir) and bufo_pp (the input stage's output swing, V).
 .param vin_pp=1.2 fin=6.6e8
@@ -19,19 +20,19 @@ xln dl sq_dir 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=
 xlp dl sq_dir vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 ctap sq_tap 0 3f
 .ic v(xin.g)={vdd/2} v(bufo)={vdd/2} v(tri)={vdd/2}
-.tran 1p 60n 0 4p
+.tran 1p 150n 0 4p
 .save v(sq_int) v(sq_dir) v(bufo) v(vdd)
 .control
 run
 let vh = v(vdd)[0]/2
-meas tran r1 when v(sq_int)=$&vh rise=28
-meas tran f1 when v(sq_int)=$&vh fall=28
-meas tran r2 when v(sq_int)=$&vh rise=38
-meas tran d1 when v(sq_dir)=$&vh rise=28
-meas tran e1 when v(sq_dir)=$&vh fall=28
-meas tran d2 when v(sq_dir)=$&vh rise=38
-meas tran bmax max v(bufo) from=40n to=60n
-meas tran bmin min v(bufo) from=40n to=60n
+meas tran r1 when v(sq_int)=$&vh rise=80
+meas tran f1 when v(sq_int)=$&vh fall=80
+meas tran r2 when v(sq_int)=$&vh rise=90
+meas tran d1 when v(sq_dir)=$&vh rise=80
+meas tran e1 when v(sq_dir)=$&vh fall=80
+meas tran d2 when v(sq_dir)=$&vh rise=90
+meas tran bmax max v(bufo) from=130n to=150n
+meas tran bmin min v(bufo) from=130n to=150n
 let per = (r2 - r1)/10
 let hi = f1 - r1
 if hi < 0

@@ -6,14 +6,15 @@
 * opposite directions, so VM stays within 10 mV of VDD/2 at tt, ss_cold and
 * ff_hot (DR-5; inverter VM table, see docs/design-notes.md).
 .subckt insdbl_inbuf vdd vss in out
-* Cc: 2 pF (w = l = 31.62 um at 2 fF/um2). With Rf/(1+A0) = 100k/13 = 7.7 kohm
-* at the gate the high-pass corner is about 10 MHz; Cc >> the gate's Miller
+* Cc: 2 pF (w = l = 31.62 um at 2 fF/um2). With Rf/(1+A0) = 50k/13 = 3.8 kohm
+* at the gate the high-pass corner is about 20 MHz; Cc >> the gate's Miller
 * capacitance (~120 fF), so about 6% of the sine is lost. Top plate on in.
 XCc in g sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 mult=1
-* Rf: about 100 kohm (res_high_po 0.35 um wide, 100 um long: 325 ohm/sq at the
+* Rf: about 50 kohm (res_high_po 0.35 um wide, 50 um long: 325 ohm/sq at the
 * narrow width's effective 0.33 um). Large against the inverter's output
-* resistance, so it barely loads the gain.
-XRf g out vss sky130_fd_pr__res_high_po_0p35 l=100 mult=1
+* resistance, so it barely loads the gain; Rf Cc = 100 ns, the bias's
+* large-signal settling time constant when the output clips (start-up < 1 us).
+XRf g out vss sky130_fd_pr__res_high_po_0p35 l=50 mult=1
 * Inverter: 8 units of the centred cell (entry C-1.5-0.5 of
 * scripts/tables/inv_centred.csv: VM - VDD/2 = -6.9 / +5.0 / +0.2 mV at tt /
 * ss_cold / ff_hot, 31 uA per unit at VM), drawn as 8 fingers so that each

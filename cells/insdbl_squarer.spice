@@ -29,9 +29,10 @@ XMip sq_int sq vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 as=12.76 ad=12.76 ps=
 * direct-path inverter (same delay as the big one into its resistive load).
 XMdn sq_dir sq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMdp sq_dir sq vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
-* Schmitt trigger on in (six devices): thresholds about VDD/2 +- 0.25 V, far
-* above the amplified noise or leak of a dead input (a few tens of mV there)
-* and below the smallest signal (+-0.5 V at 0.3 Vpp in, ss_cold). Stacks of
+* Schmitt trigger on in (six devices): thresholds VDD/2 +0.20/-0.24 V at tt,
+* +0.26/-0.39 V at ss_cold, +0.18/-0.16 V at ff_hot (DC sweep), far above the
+* amplified leak or noise of a dead input (tens of mV there) and below the
+* smallest signal (+-0.68 V at 0.3 Vpp in, ss_cold, squarer bench). Stacks of
 * 1/0.15 (N) and 2/0.15 (P); the feedback devices at the kit's least width
 * set the hysteresis (with 1 um and 2 um feedback it was +-0.34 V at tt and
 * +0.38/-0.45 V at ss_cold, more than the signal there).

@@ -1,0 +1,55 @@
+insdbl coldstart: the doubler bench from its own operating point, without .ic
+* DR-7's check that the doubler bench's .ic on the slow nodes (Cc's gate
+* node, the triangle, the reference, the comparator's AC-coupled gate) moves
+* no figure. The doubler bench (benches/doubler.sp) unchanged but for:
+*   - no .ic: the run starts from the DC operating point with the sine at
+*     0 V, where the squarer's inverter chain rests at a rail, so tri and ref
+*     start near a rail and settle through R2 C2 (10 ns; about 9 R2 C2 from
+*     cold) while the self-biased stages pull in from their idle bias;
+*   - 400 ns in place of 80 ns (max step 4 ps as there), and the same window
+*     lengths at the end of the run: the harmonic extractor over the last
+*     60 ns (post: python3 scripts/harmonics.py --from 340e-9) and supply
+*     power over the last 40 ns.
+* Prints the doubler bench's figures: ratio, duty_pct, fin_suppression_db,
+* h4_suppression_db, supply_mw.
+* Checked at tt, 0.3 Vpp, 660 MHz: the doubler deck run for 400 ns from its
+* .ic gave the same five figures as this run to four digits, so by 340 ns
+* neither start is remembered; any difference from the doubler bench's 80 ns
+* run is what is left of its start at 20 to 80 ns.
+.param vin_pp=0.6 fin=6e8
+.include ../cells/insdbl_top.spice
+
+* Supply; the load inverter has its own supply so that only the macro's
+* currents are counted (the 20 uA reference is drawn from vdd too).
+vdd vdd 0 {vdd}
+vload vddl 0 {vdd}
+* LO: a sine of vin_pp open-circuit behind 50 ohm.
+vsrc src 0 sin(0 {vin_pp/2} {fin})
+rsrc src rf_in 50
+* Bias reference: 20 uA from vdd, sunk by the macro.
+ibias vdd ibias 20u
+* Test logic idle: test_en held low, prescalers gated.
+vten test_en 0 0
+xtop vdd 0 rf_in ibias test_en lo_out clk_in8 clk_out8 insdbl_top
+* 50 fF gate load standing for the mixer LO buffer: N 10/0.15, P 22/0.15.
+xln lo_b lo_out 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps=44.58 pd=44.58
+* Loads of the prescaler outputs: one digital input each.
+cci8 clk_in8 0 2f
+cco8 clk_out8 0 2f
+
+* Points are kept from 300 ns on only (tstart; the integration runs from 0).
+.tran 1p 400n 300n 4p
+.save v(lo_out) i(vdd) v(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+* Supply power over the last 40 ns, as the doubler bench's window.
+meas tran iavg avg i(vdd) from=360n to=400n
+meas tran vavg avg v(vdd) from=360n to=400n
+let supply_mw = -1000*iavg*vavg
+echo "supply_mw = $&supply_mw"
+wrdata lo_out.txt v(lo_out)
+.endc
+.end

@@ -82,6 +82,6 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   transient does not simulate) or a small leak could clock the input prescaler, and a count near 8 would
   pass a dead input.
 - Fix: the input prescaler is clocked through a Schmitt trigger on the input stage's output (thresholds
-  about VDD/2 +- 0.2 V, far above amplified noise, far below the smallest signal there), not from the
+  VDD/2 +0.20/-0.24 V at tt (+0.26/-0.39 V at ss_cold), far above amplified noise, far below the smallest signal there), not from the
   squarer; the self-test bench's dead-input scenario injects a 10 mVpp leak at fin plus 1 mV rms of
   seeded noise at rf_in.
