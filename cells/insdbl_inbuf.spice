@@ -19,9 +19,10 @@ XRf g out vss sky130_fd_pr__res_high_po_0p35 l=50 mult=1
 * scripts/tables/inv_centred.csv: VM - VDD/2 = -6.9 / +5.0 / +0.2 mV at tt /
 * ss_cold / ff_hot, 31 uA per unit at VM), drawn as 8 fingers so that each
 * finger is a unit (one 4 um finger misses DR-5: entry C-1.5-0.5-k4, -37 mV).
-* Four units gave a gain of only 4.1 at 0.66 GHz at ss_cold (C-1.5-0.5-k4f);
-* eight into the squarer's 4-unit first stage hold it at 5 or more, and the
-* area keeps sigma(VM) inside the mismatch budget (DR-6).
+* Four units gave a gain of only 4.1 at 0.66 GHz at ss_cold with 5 fF a unit
+* of load (C-1.5-0.5-k4f); eight units drive the squarer's 4-unit first stage
+* and the Schmitt with twice the current (their gain at ss_cold is not tabled
+* yet), and the area lowers sigma(VM) for the mismatch budget (DR-6).
 XMn out g vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32
 XMp out g vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=8 as=2.175 ad=1.74 ps=17.9 pd=14.32
 XMpl out g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 as=0.725 ad=0.58 ps=7.9 pd=6.32

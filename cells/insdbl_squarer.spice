@@ -7,26 +7,31 @@
 * a dead input's amplified noise can't clock it (review case: a dead input
 * must not pass the self-test).
 .subckt insdbl_squarer vdd vss in sq_int sq_dir sq_tap
-* s1: same ratio and L as the input stage (centred cell, VM within 10 mV of
-* VDD/2 at all three corners), 4 units: its trip point tracks the input
-* stage's bias, and its area holds sigma(VM) to the mismatch budget (DR-6).
+* s1: same ratio and L as the input stage (centred cell in fingers, entry
+* C-1.5-0.5-k4f: VM - VDD/2 = -6.9 / +1.5 / +5.1 mV at the three corners),
+* 4 units: its trip point tracks the input stage's bias, and its area lowers
+* sigma(VM) for the mismatch budget (DR-6).
 XM1n n1 in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
 XM1p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 as=1.305 ad=0.87 ps=10.74 pd=7.16
 XM1pl n1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=4 as=0.435 ad=0.29 ps=4.74 pd=3.16
 * s2: the centred cell with its pfet_01v8 widened from 12 to 18 um, so that
-* its rise and fall into the two drivers' 60 fF match (doubler bench: 63 ps
-* rise against 50 ps fall at 12 um, a 13 ps duty error); its input is
-* already near rail-to-rail, so its own trip point weighs little.
+* its rise and fall into the two drivers' 60 fF match (entry D-C2.25-8-60f:
+* 28.7 / 25.5 ps at tt, against 37.8 / 25.7 ps at 12 um, D-C8-60f; doubler
+* bench: a 13 ps duty error at 12 um); its input is already near
+* rail-to-rail, so its own trip point (-26 mV at tt) weighs little.
 XM2n sq n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32
 XM2p sq n1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=8 as=3.262 ad=2.61 ps=25.4 pd=20.32
 XM2pl sq n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=8 as=0.725 ad=0.58 ps=7.9 pd=6.32
 * Integrator driver: into R1 = 1 kohm. Ron of N 16/0.15 about 60 ohm and of
 * P 44/0.15 about 60 ohm, so the driver adds under 7% to R1 and its up and
-* down resistances and edges match (at 36 um its rise was 5 ps slower).
+* down resistances and edges match (entry D-N16P44-1k2.5p: 12.5 / 12.4 ps at
+* tt; at 36 um, D-N16P36-1k2.5p, the rise came 1 to 5 ps later).
 XMin sq_int sq vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XMip sq_int sq vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 as=12.76 ad=12.76 ps=88.58 pd=88.58
-* Direct-path driver: the integrator driver scaled by 1/4, into the XOR's
-* direct-path inverter (same delay as the big one into its resistive load).
+* Direct-path driver: the integrator driver scaled by about 1/4, into the
+* XOR's first delay-line inverter. Its delay is ~8 ps longer than the big
+* driver's into R1 (entries D-N4P11-10f, D-N16P44-1k2.5p: 21 against 12 ps at
+* tt); the direct path's delay line absorbs it.
 XMdn sq_dir sq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMdp sq_dir sq vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
 * Schmitt trigger on in (six devices): thresholds VDD/2 +0.20/-0.24 V at tt,

@@ -23,19 +23,22 @@ checks that the macro doubles.
 
 ## Results
 
-Schematic figures (transistor level with estimated wire loads), from `signoff sim signoff/insdbl.toml
-BENCH --corner CORNER` on this commit; the core is not drawn yet, so no figure is extracted. Each row
+Schematic figures (transistor level with estimated wire loads), from `signoff run signoff/insdbl.toml`
+(`make test`) on this commit, 2026-12-23; the core is not drawn yet, so no figure is extracted. Each row
 holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; the range is over those four input extremes.
 
 | row | limit | tt | ss_cold | ff_hot | tag, run |
 |---|---|---|---|---|---|
-| output rising edges per input period | 1.99 to 2.01 | 2 | 1.03 to 2 (misses) | 2 | schematic, doubler |
-| output duty cycle | 44 to 56% | 49.1 to 51.9% | 66 to 84% (misses) | 44.9 to 47.5% | schematic, doubler |
-| input-frequency suppression | >= 25 dB | 30.9 to 42.6 dB | -0.6 to 21.8 dB (misses) | 26.0 to 30.3 dB | schematic, doubler |
-| mismatch, mean - 3 sigma (30 samples) | >= 20 dB | 17.3 dB (misses) | | | schematic, doubler |
+| output rising edges per input period | 1.99 to 2.01 | 2 | 2 at 0.54 GHz; 1.03 to 1.10 at 0.66 GHz (misses) | 2 | schematic, doubler |
+| output duty cycle | 44 to 56% | 49.1 to 51.9% | 66.0 to 85.1% (misses) | 44.9 to 47.5% | schematic, doubler |
+| input-frequency suppression | >= 25 dB | 30.9 to 42.6 dB | -0.6 to 30.8 dB (misses) | 26.5 to 30.6 dB | schematic, doubler |
+| mismatch, mean - 3 sigma, 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 22.6 dB | | | schematic, doubler |
 | supply power, 0.6 GHz, test idle | <= 9 mW | 3.0 to 3.2 mW | | | schematic, doubler |
-| self-test verdicts wrong | 0 | 0 | see signoff/pending | | schematic with logic, selftest |
-| self-test done, tester cycles | <= 8 | 4 (pass), 7 (dead input) | | | schematic with logic, selftest |
+| self-test verdicts wrong (pass, dead input, stuck output) | 0 | 0 | 1 at 0.66 GHz, working macro (misses) | 0 | schematic with logic, selftest |
+| self-test done, tester cycles | <= 8 | 4 to 7 | 4 to 7 | 4 to 7 | schematic with logic, selftest |
+| loop phase margin, worst stage | >= 60 deg | 95.4 deg | 91.7 deg | 97.0 deg | schematic, loop |
+| start-up, worst stage to 10 mV | <= 1000 ns | 220.5 ns | 266.8 ns | 172.4 ns | schematic, startup |
+| additive jitter (stretch) | <= 1 ps | 1.33 ps (misses) | 1.43 ps | 1.30 ps | schematic .noise estimate, jitter |
 | fourth harmonic below doubled tone | (no row) | 25.8 to 37.0 dB | | | schematic, doubler |
 
 What is not met or not built yet is listed, with its figure and reason, in signoff/pending, which the

@@ -21,12 +21,12 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
 - Cause: with RL from the output drain to the mirror's diode node, the diode node stays at AC ground for a
   differential signal (the mirror's two currents cancel there), so only the output device's half of the
   signal current flows in RL: G = gm RL / 2.
-- Fix: more current in the pair (460 uA each, gm ~ 3.7 mS), G ~ 2.5 at RL 2 kohm; the architecture's
-  formula for G is corrected in the comparator's comments.
+- Fix: more current in the pair (230 uA each in a 24/0.35 pair), G ~ 2.5 at RL 2 kohm; the comparator's
+  comments carry G = gm RL / 2.
 
-## 3. The comparator decides in ~175 ps, not <= 60 ps (DR-1 not closed)
-- Seen: benches/comparator.sp (triangle from the project's integrator at 0.6 GHz): delay 174 ps at tt,
-  354 ps at ss_cold, 118 ps at ff_hot. The first whole circuit without compensation gave 72 to 83% duty at tt
+## 3. The comparator decides in ~190 ps, not <= 60 ps (DR-1 not closed)
+- Seen: benches/comparator.sp (triangle from the project's integrator at 0.6 GHz): delay 188 ps at tt,
+  402 ps at ss_cold, 130 ps at ff_hot (final sizes). The first whole circuit without compensation gave 72 to 83% duty at tt
   (doubler bench, all four input conditions).
 - Cause: two slow parts the plan did not count. (a) The self-biased output inverter, biased at its trip
   point, is a linear amplifier of gain A ~ 13 whose output lags a ramp by A / (2 pi f_unity): 78 ps with only
@@ -36,8 +36,9 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   divider to lower its gain, the pair's size and current and RL moved the total by less than 20%.
 - Fix in this first cut: the direct path carries the delay that no copy holds, as a line of three
   inverters before the copies of the comparator's two output inverters (insdbl_xor). This centres duty at
-  tt (47.5 to 49.5%, doubler bench) but does not track the comparator over corners: at ss_cold duty is 60 to
-  66% and the 0.3 Vpp cases miss pulses (see 8). Open: a decision stage whose delay tracks a digital copy,
+  tt (49.1 to 51.9%, doubler bench) but does not track the comparator over corners: at ss_cold duty is 66
+  to 85% and at 0.66 GHz pulses merge (1.03 to 1.10 edges per period), so a working macro also fails its
+  self-test there (count 4). Open: a decision stage whose delay tracks a digital copy,
   or a shorter one; the duty and doubles rows stay in signoff/pending until then.
 
 ## 4. A long feedback resistor slows the decision it biases
@@ -65,17 +66,18 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
 - Seen: comparator bench, tt: rise - fall 16 to 19 ps with a 12 um mirror at 115 to 230 uA per side.
 - Cause: the output device's share of the signal current comes through the mirror, whose gate node (the
   diode) carries both mirror gates; the pair, near full steering at low current, made it worse.
-- Fix: 460 uA per side, a 24/0.35 pair and a 6/0.35 mirror: 8.6 ps at tt. At ss_cold and ff_hot it is 21
-  and 28 ps (comparator bench), open with 3.
+- Fix, in two steps: 460 uA per side with a 6/0.35 mirror gave 2 to 9 ps at tt, but that mirror needed
+  Vsg = 1.26 V and left the tail in triode (scripts/tables/cmp_headroom.csv); the final 230 uA per side,
+  24/0.35 pair and 16/0.35 mirror give 0.8 ps at tt, -21.7 ps at ss_cold and 20.4 ps at ff_hot (comparator
+  bench), open with 3.
 
 ## 8. The squarer's second stage rose slower than it fell
 - Seen: doubler bench, tt, 0.66 GHz: s2 rise 63 ps, fall 50 ps into the two drivers, a 13 ps duty error.
 - Cause: the centred cell's ratio is chosen for its trip point, not for equal edges, and s2's input is
   already a square.
 - Fix: s2's pfet_01v8 widened from 12 to 18 um, the integrator driver's pfet from 36 to 44 um.
-- Open: at ss_cold with 0.3 Vpp the input stage's output swings only ~1 Vpp and the squarer misses
-  pulses (doubler bench: ratio 1.67 to 1.84); the squarer bench shows 49 ps of duty error at ss_cold and
-  1.2 Vpp.
+- Open: the squarer bench (150 ns, settled bias) shows a duty error of -10 / +8.5 / -13 ps at 1.2 Vpp and
+  about -23 ps at 0.3 Vpp at tt / ss_cold / ff_hot, against the 4 ps budget.
 
 ## 9. A dead input could pass the self-test (second review, case 1)
 - Seen in review: with no LO every self-biased stage rests at its highest gain; device noise (which a
@@ -85,3 +87,30 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   VDD/2 +0.20/-0.24 V at tt (+0.26/-0.39 V at ss_cold), far above amplified noise, far below the smallest signal there), not from the
   squarer; the self-test bench's dead-input scenario injects a 10 mVpp leak at fin plus 1 mV rms of
   seeded noise at rf_in.
+
+## 10. One wide finger is not four unit inverters
+- Seen: scripts/centred_table.py: the centred cell drawn as one 4/6/2 um finger has VM - VDD/2 of -37 / -20
+  / -34 mV (entry C-1.5-0.5-k4); as four fingers of the unit, -6.9 / +1.5 / +5.1 mV (C-1.5-0.5-k4f).
+- Cause: the kit's models are binned by finger width; a 4 um device takes another bin's thresholds.
+- Fix: every centred stage is drawn in fingers of the unit (nf = k), and the tail mirror's 46 um in 23
+  fingers of its 2 um diode.
+
+## 11. The input stage's gain fell under 5 at ss_cold
+- Seen: entry C-1.5-0.5-k4f: 4.1 at 0.66 GHz at ss_cold (9.8 at tt) with 5 fF a unit of load; the self-test
+  bench found clk_in8 dead at ss_cold, 0.3 Vpp, with the first Schmitt trigger (hysteresis +0.38/-0.45 V).
+- Cause: at -40 C and 1.62 V the centred cell's pfets conduct little at the trip point.
+- Fix: 8 units in the input stage (Cc 2 pF, Rf 50 kohm to keep Rf Cc = 100 ns) and a smaller Schmitt
+  hysteresis: the input prescaler now counts at ss_cold (self-test bench, 0.54 GHz: count 7, pass).
+
+## 12. Bench traps met in the self-test bench
+- Icarus starts every input at 0 with no event, so a low test_en never cleared the registers and done never
+  came: the bench makes the logic's test_en unknown for the first ns, giving the asynchronous clear its edge.
+- trrandom's breakpoints against the XSPICE events stopped ngspice with "timestep too small" at the done
+  edge: `.option minbreak=1e-13` in the bench.
+- With no LO the operating point may find the Schmitt trigger's unstable middle state: the bench sets its
+  output low with .nodeset, as a powered-up macro has settled.
+
+## 13. Additive jitter misses its stretch row
+- Seen: jitter bench (a .noise estimate at the deciding nodes): 1.33 ps rms at tt, 0.3 Vpp, 0.54 GHz,
+  mostly the comparator (1.28 ps): its tail bias diode, the pair, the mirror and RL.
+- Open: filtering the tail's bias and a larger pair are the next steps.
