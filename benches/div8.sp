@@ -8,20 +8,35 @@ insdbl_div8 bench: q at fclk/8, and the idle supply current with en low
 * 23 ns: en rises. fq_ratio: fclk over q's frequency over the last 16 q periods (8 for a working divider, 0 if
 * q has no 17 rising edges there). fmax_ok: 1 when fq_ratio is 8 within 0.5% and q stayed low while en was
 * low. start_cycles: clk periods from en crossing VDD/2 to q's first rising edge.
+* Second transient (the dead input): the same timeline, but clk stops 4 q periods after en rises (in a low
+* part of the clock pulse, so clk is held high: a Schmitt trigger's output on a dead LO), stays high for
+* 500 ns, then falls (50 ps edge) and stays low for 500 ns, en high throughout. stuck_moves: q's crossings
+* of VDD/2 from 3 ns after the stop (the last clock edge has long passed through the three stages) to the
+* end; 0 for a prescaler that a stopped clock leaves still. q_held: q's level (1 high, 0 low) over the
+* window's first ns, which names the divider's state that the check held. Step at most 100 ps: the floating-node
+* toggling seen without keepers has ns-scale edges.
 
 .param fclk=1.72e9
 .param tper={1/fclk}
 .param ten=23n
 .param tck0=21n
+* clock stop: 1 s (never) in the first transient; the second sets it by alterparam
+.param tstopck=1
+.param tlowck={tstopck+500n}
 .csparam fclk={fclk}
 .csparam ten={ten}
 .csparam vddv={vdd}
+.csparam tstopck={tstopck}
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* clock: 50 ps edges into a kit inverter, 50 fF on lo_out as in the macro
-vck cks 0 pulse(0 {vdd} {tck0} 50p 50p {tper/2-50p} {tper})
+* clock: 50 ps edges into a kit inverter, 50 fF on lo_out as in the macro. The bench's gate: cks is the
+* pulse while g is 1; from tstopck cks is 0 (clk held high), from tlowck it is vdd (clk held low).
+vck ckp 0 pulse(0 {vdd} {tck0} 50p 50p {tper/2-50p} {tper})
+vg g 0 pwl(0 1 {tstopck} 1 {tstopck+50p} 0)
+vh h 0 pwl(0 0 {tlowck} 0 {tlowck+50p} {vdd})
+bcks cks 0 v = v(ckp) * v(g) + v(h)
 XMdn clk cks 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMdp clk cks vbench vbench sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 clo clk 0 50f
@@ -78,5 +93,27 @@ end
 print fmax_ok
 print fq_ratio
 print start_cycles
+
+* --- second transient: the clock stops 4 q periods after en, held high 500 ns, then low 500 ns ---
+let tstop_ck = ten + 1e-9 + 4 * tqp + 0.75 * tper
+alterparam tstopck = $&tstop_ck
+reset
+let tend = tstop_ck + 1e-6
+save v(q)
+tran 10p $&tend 0 100p
+* a new plot: the window's times again, from the deck's parameters
+let half = vddv / 2
+let tw_s = tstopck + 3e-9
+let tend = tstopck + 1e-6
+let n = length(time)
+let q_hi = v(q) gt half
+let t_s = time[1, n - 1]
+let moves = (q_hi[1, n - 1] ne q_hi[0, n - 2]) * (t_s gt tw_s)
+let stuck_moves = floor(mean(moves) * (n - 1) + 0.5)
+* q's level over the window's first ns
+let w1 = (time gt tw_s) * (time lt tw_s + 1e-9)
+let q_held = (mean(q_hi * w1) / mean(w1)) gt 0.5
+print stuck_moves
+print q_held
 .endc
 .end

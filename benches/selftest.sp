@@ -8,6 +8,7 @@ insdbl self-test: insdbl_top with the self-test logic (rtl/selftest.sv) in d_cos
 *   done_cycles     tck rising edges after test_en, up to and including the one on which done rose;
 *                   99 where done never rose.
 *   count           the frozen count on count[3:0] at the stop time; 99 where a bit is unknown.
+*   in8_edges       clk_in8 rising edges after test_en (0 is required with a dead input).
 * The logic is compiled by `make rtl` into build/rtl/selftest.vvp. Run through signoff, which puts the
 * project's root in for $ROOT.
 
@@ -89,7 +90,7 @@ adac [d_done d_fail d_c3 d_c2 d_c1 d_c0] [done fail c3 c2 c1 c0] dac_rail
 * closer than 0.1 ps are merged instead.
 .option minbreak=1e-13
 .tran 5p {tstop} 0 10p
-.save v(done) v(fail) v(c3) v(c2) v(c1) v(c0) v(tck) v(test_en)
+.save v(done) v(fail) v(c3) v(c2) v(c1) v(c0) v(tck) v(test_en) v(clk_in8)
 
 .control
 run
@@ -137,9 +138,16 @@ if unknown_bits > 0
   let count = 99
 end
 
+* The input prescaler's rising edges after test_en (second review, case 1: with a dead input it must
+* stay still, whatever the leak and noise at rf_in).
+let in8_hi = v(clk_in8) gt vmid
+let in8_rises = (in8_hi[1, n - 1] gt in8_hi[0, n - 2]) * (t_rise gt t_en)
+let in8_edges = floor(mean(in8_rises) * (n - 1) + 0.5)
+
 echo "wrong_verdicts = $&wrong_verdicts"
 echo "done_cycles = $&done_cycles"
 echo "count = $&count"
+echo "in8_edges = $&in8_edges"
 .endc
 
 .end

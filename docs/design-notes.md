@@ -114,3 +114,15 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
 - Seen: jitter bench (a .noise estimate at the deciding nodes): 1.33 ps rms at tt, 0.3 Vpp, 0.54 GHz,
   mostly the comparator (1.28 ps): its tail bias diode, the pair, the mirror and RL.
 - Open: filtering the tail's bias and a larger pair are the next steps.
+
+## 14. A prescaler with a stopped clock moved by itself
+- Seen: self-test bench, dead input, ff_hot (first whole sign-off run): the Schmitt tap held the input
+  prescaler's clock high, yet clk_in8 started toggling 230 ns after test_en (190 crossings in 200 ns); at
+  tt and ff_hot every dead-input run also showed one clk_in8 edge at test_en.
+- Cause: (a) the TSPC stages' dynamic nodes float while the clock is held (A and B with it high, the
+  output with it low), and at ff_hot the off pfets' leakage (~40 nA/um) flips them; (b) the input gate
+  NAND(clk, en) made a clock edge of its own when en rose while clk was high.
+- Fix: weak keepers on each stage's floating nodes (div8 bench: stuck_moves 0 at every corner, 730 without
+  them at ff_hot), and a clock-gating latch that passes en only while clk is low (dead-input runs at tt and
+  ff_hot: in8_edges 0); the divider still divides 1.72 GHz at ss_cold. Both are held by the project's own
+  rows div8_still and dead_input_still.

@@ -15,7 +15,7 @@ stated; `make blocks` repeats them), and from `signoff run signoff/insdbl.toml` 
 | DR-5 self-biased stages' VM within 10 mV of VDD/2 at tt, ss_cold, ff_hot | scripts/centred_table.py (scripts/tables/inv_centred.csv, entry C-1.5-0.5 in fingers); benches/squarer.sp | VM closed; squared duty open | VM - VDD/2 = -6.9 / +1.5 / +5.1 mV (4 fingers, C-1.5-0.5-k4f); squarer duty error at 1.2 Vpp: -9.9 ps (tt), +8.5 ps (ss_cold), -12.6 ps (ff_hot); at 0.3 Vpp -22.6 / -24.4 / -23.2 ps (squarer bench, 0.66 GHz) |
 | DR-6 short squarer devices miss the mismatch share | row fin_suppression_mismatch; row power | met on the schematic | input stage 8 units, squarer's first stages 4 and 8 units, all in unit fingers; power 3.0 to 3.2 mW at tt; the mismatch row is 22.6 dB (signoff run) |
 | DR-7 CI time and cold starts | .ci/run prints its wall time; benches/coldstart.sp (`make coldstart`) against the doubler bench | closed at tt and ff_hot; ss_cold open (no doubling in either run) | tt, 0.3 Vpp, 0.66 GHz: coldstart (400 ns, no .ic) against the doubler bench (80 ns from .ic on Cc, Cac, tri and ref): duty 51.75 against 51.86%, fin suppression 30.6 against 30.9 dB, h4 26.4 against 25.9 dB, supply 3.31 against 3.33 mW; ff_hot: -0.03 pp, -0.33 dB; the doubler deck run for 400 ns from its .ic matches coldstart to four digits, so the residue is the 80 ns run's start, not the .ic values. Self-test stops at 7 tck (8.5 with a dead input) |
-| Second review, case 1: a dead input could pass the self-test | benches/selftest.sp scenario 1 (10 mVpp leak at fin and 1 mV rms seeded noise at rf_in); the Schmitt-trigger tap in insdbl_squarer | fixed | scenario 1 at tt, ss_cold and ff_hot, all four input conditions: fail latched by the timeout, done at 7 tck, verdict right (signoff run) |
+| Second review, case 1: a dead input could pass the self-test | benches/selftest.sp scenario 1 (10 mVpp leak at fin and 1 mV rms seeded noise at rf_in); the Schmitt-trigger tap in insdbl_squarer; the project's rows dead_input_still (selftest.in8_edges) and div8_still (div8.stuck_moves) | fixed | scenario 1, all four input conditions: fail latched by the timeout at 7 tck, verdict right at every corner (first signoff run); input-prescaler edges after test_en 0 at tt and ff_hot once the prescaler got keepers and a clock-gating latch (design notes 14; the first run had 1 edge at tt and a self-toggling prescaler at ff_hot) |
 
 Case 1 of the second review held for the plan: with no LO, every self-biased stage rests at its highest
 gain, and a prescaler clocked from the squarer would count amplified noise or a small leak; a transient
