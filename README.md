@@ -36,7 +36,8 @@ holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; the range is over those four inp
 | supply power, 0.6 GHz, test idle | <= 9 mW | 3.0 to 3.2 mW | | | schematic, doubler |
 | self-test verdicts wrong (pass, dead input, stuck output) | 0 | 0 | 1 at 0.66 GHz, working macro (misses) | 0 | schematic with logic, selftest |
 | self-test done, tester cycles | <= 8 | 4 to 7 | 4 to 7 | 4 to 7 | schematic with logic, selftest |
-| dead input: input-prescaler edges (project row) | 0 | see the closing run | | | schematic with logic, selftest |
+| dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 | schematic with logic, selftest |
+| stopped clock: prescaler output moves (project row) | 0 | 0 | 0 | 0 | schematic, div8 |
 | loop phase margin, worst stage | >= 60 deg | 95.4 deg | 91.7 deg | 97.0 deg | schematic, loop |
 | start-up, worst stage to 10 mV | <= 1000 ns | 220.5 ns | 266.8 ns | 172.4 ns | schematic, startup |
 | additive jitter (stretch) | <= 1 ps | 1.33 ps (misses) | 1.43 ps | 1.30 ps | schematic .noise estimate, jitter |
