@@ -30,15 +30,18 @@ cco8 clk_out8 0 2f
 + v(xtop.xcore.xcmp.ref)={vdd/2} v(xtop.xcore.xcmp.cg)={vdd/2}
 
 .tran 1p 80n 0 4p
+.csparam fin_c={fin}
 .save v(lo_out) i(vdd) v(vdd)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-* Supply power over the last 40 ns (whole input periods at every fin within
-* 0.1%), every current from vdd, the 20 uA reference included.
-meas tran iavg avg i(vdd) from=40n to=80n
-meas tran vavg avg v(vdd) from=40n to=80n
+* Supply power over the whole input periods that fit in the last 40 ns (21 at
+* 0.54 GHz, 26 at 0.66 GHz), every current from vdd, the 20 uA reference
+* included.
+let t_from = 80e-9 - floor(40e-9*fin_c)/fin_c
+meas tran iavg avg i(vdd) from=$&t_from to=80n
+meas tran vavg avg v(vdd) from=$&t_from to=80n
 let supply_mw = -1000*iavg*vavg
 echo "supply_mw = $&supply_mw"
 wrdata lo_out.txt v(lo_out)
