@@ -50,7 +50,7 @@ pytest: setup
 signoff: setup
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
-# Block benches at the extreme corners (their figures are in docs/review.md).
+# Block benches at the extreme corners (their figures are in doc/review.md).
 blocks: setup
 	for b in comparator squarer div8; do for c in tt ss_cold ff_hot; do \
 	  signoff sim signoff/insdbl.toml $$b --corner $$c --out build/signoff/blocks.$$b.$$c | head -n 1; done; done

@@ -4,7 +4,7 @@
 * sits at its highest gain whatever the source's DC level. The PMOS is split
 * into a pfet_01v8 and a pfet_01v8_lvt: their VM drifts over corners run in
 * opposite directions, so VM stays within 10 mV of VDD/2 at tt, ss_cold and
-* ff_hot (DR-5; inverter VM table, see docs/design-notes.md).
+* ff_hot (DR-5; inverter VM table, see doc/design-notes.md).
 .subckt insdbl_inbuf vdd vss in out
 * Cc: 2 pF (w = l = 31.62 um at 2 fF/um2). With Rf/(1+A0) = 50k/13 = 3.8 kohm
 * at the gate the high-pass corner is about 20 MHz; Cc >> the gate's Miller

@@ -44,7 +44,7 @@ holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; the range is over those four inp
 | fourth harmonic below doubled tone | (no row) | 25.8 to 37.0 dB | | | schematic, doubler |
 
 What is not met or not built yet is listed, with its figure and reason, in signoff/pending, which the
-test command prints. docs/review.md holds the design-review table, docs/design-notes.md the design
+test command prints. doc/review.md holds the design-review table, doc/design-notes.md the design
 failures met and their fixes.
 
 ## Set up and run
@@ -80,4 +80,4 @@ samples) and holds each figure to the locked rows in signoff/insdbl.limits.toml.
   each saying by which script).
 - tests/ — pytest known-answer tests; tests/cases/ holds the project's own test inputs.
 - signoff/ — insdbl.toml, the locked insdbl.limits.toml, and pending.
-- docs/ — review.md, design-notes.md.
+- doc/ — review.md, design-notes.md.
