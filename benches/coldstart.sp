@@ -1,21 +1,11 @@
 insdbl coldstart: the doubler bench from its own operating point, without .ic
-* DR-7's check that the doubler bench's .ic on the slow nodes (Cc's gate
-* node, the triangle, the reference, the comparator's AC-coupled gate) moves
-* no figure. The doubler bench (benches/doubler.sp) unchanged but for:
-*   - no .ic: the run starts from the DC operating point with the sine at
-*     0 V, where the squarer's inverter chain rests at a rail, so tri and ref
-*     start near a rail and settle through R2 C2 (10 ns; about 9 R2 C2 from
-*     cold) while the self-biased stages pull in from their idle bias;
-*   - 400 ns in place of 80 ns (max step 4 ps as there), and the same window
-*     lengths at the end of the run: the harmonic extractor over the last
-*     60 ns (post: python3 scripts/harmonics.py --from 340e-9) and supply
-*     power over the last 40 ns.
-* Prints the doubler bench's figures: ratio, duty_pct, fin_suppression_db,
-* h4_suppression_db, supply_mw.
-* Checked at tt, 0.3 Vpp, 660 MHz: the doubler deck run for 400 ns from its
-* .ic gave the same five figures as this run to four digits, so by 340 ns
-* neither start is remembered; any difference from the doubler bench's 80 ns
-* run is what is left of its start at 20 to 80 ns.
+* The doubler bench (benches/doubler.sp) but for two changes. There is no .ic,
+* so the run starts from the DC operating point with the sine at 0 V, where
+* the squarer rests at a rail and tri and ref start near it (about 9 R2 C2 to
+* settle from cold). The run is 400 ns, and the figures are taken over the
+* same window lengths at its end: the harmonic extractor over the last 60 ns
+* (post: harmonics.py --from 340e-9), supply power over the whole input
+* periods in the last 40 ns. `make coldstart` runs both benches side by side.
 .param vin_pp=0.6 fin=6e8
 .include ../cells/insdbl_top.spice
 
@@ -40,14 +30,16 @@ cco8 clk_out8 0 2f
 
 * Points are kept from 300 ns on only (tstart; the integration runs from 0).
 .tran 1p 400n 300n 4p
+.csparam fin_c={fin}
 .save v(lo_out) i(vdd) v(vdd)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-* Supply power over the last 40 ns, as the doubler bench's window.
-meas tran iavg avg i(vdd) from=360n to=400n
-meas tran vavg avg v(vdd) from=360n to=400n
+* supply power over the whole input periods in the last 40 ns, as the doubler bench
+let t_from = 400e-9 - floor(40e-9*fin_c)/fin_c
+meas tran iavg avg i(vdd) from=$&t_from to=400n
+meas tran vavg avg v(vdd) from=$&t_from to=400n
 let supply_mw = -1000*iavg*vavg
 echo "supply_mw = $&supply_mw"
 wrdata lo_out.txt v(lo_out)

@@ -1,56 +1,45 @@
 insdbl self-test: insdbl_top with the self-test logic (rtl/selftest.sv) in d_cosim (Icarus)
-* Scenarios ({scenario}): 0 a working macro, 1 a dead input (no LO, only a leak and noise at rf_in),
-* 2 a stuck output (lo_out shorted to vss in the bench). The tester raises test_en at {ten} and reads
-* done, fail and count[3:0] on tck.
-* Prints:
-*   wrong_verdicts  0 when, at the stop time, done is high and fail is as expected (pass for 0, fail for
-*                   1 and 2); else 1. An unknown (X) output counts as wrong.
-*   done_cycles     tck rising edges after test_en, up to and including the one on which done rose;
-*                   99 where done never rose.
-*   count           the frozen count on count[3:0] at the stop time; 99 where a bit is unknown.
-*   in8_edges       clk_in8 rising edges after test_en (0 is required with a dead input).
-* The logic is compiled by `make rtl` into build/rtl/selftest.vvp. Run through signoff, which puts the
-* project's root in for $ROOT.
+* {scenario}: 0 a working macro, 1 a dead input (no LO, only a leak and noise at rf_in), 2 lo_out
+* stuck low, 3 lo_out stuck high. The logic is compiled by `make rtl`; signoff sets $ROOT.
 
 .param scenario=0 vin_pp=0.6 fin=6e8
 
-* Tester timing: tck at 20 MHz and test_en, both with 1 ns edges. The first tck edge comes 2 ns after
-* test_en, the phase that counts the most tck edges before done.
+* Tester timing. The first tck edge comes 2 ns after test_en, the phase that counts the most tck
+* edges before done.
 .param ttck=50n tedge=1n ten=10n ttck0={ten + 2n}
-* Stop 7 tck cycles after test_en with an input, 8.5 with a dead input (the timeout is the 7th edge, the
-* 8th if the first synchroniser flop misses the first edge; the 9th edge is still inside the run).
+* Stop 7 tck cycles after test_en with an input (a working macro's done comes on the 5th or 6th edge),
+* 8.5 with a dead input: the timeout latches on the 8th edge, the 9th if test_en lands inside the
+* first synchroniser flop's recovery window, and both are inside the run.
 .param tstop={scenario == 1 ? ten + 8.5*ttck : ten + 7*ttck}
 .csparam scen={scenario}
 .csparam vmid={vdd/2}
 
-* The macro
 .include ../cells/insdbl_top.spice
 xtop vdd vss rf_in ibias test_en lo_out clk_in8 clk_out8 insdbl_top
 
-* Supply through a small source resistance; vss is the bench ground.
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
 vgnd vss 0 0
-
-* Bias reference: 20 uA from vdd into the ibias pin, which the macro sinks.
 ibias vdd ibias 20u
 
-* LO source, 50 ohm, open-circuit {vin_pp} peak to peak at {fin}. With a dead input (scenario 1) there is
-* no LO: a leak of 10 mVpp at {fin} (30 dB under the smallest input, 0.3 Vpp) plus gaussian noise of
-* 1 mV rms, new every 50 ps, from trrandom in series (it repeats with ngspice's seed; trnoise does not,
-* and a current source's trrandom keeps its first value in this ngspice). Its steps start 7.3 ps off
-* the whole-ns grid of the tester's edges. Without a dead input it is zero and steps once a microsecond.
+* LO source, 50 ohm. A dead input (scenario 1) has no LO, only a 10 mVpp leak at {fin} (30 dB under
+* 0.3 Vpp) and 1 mV rms of gaussian noise, new every 50 ps. The noise comes from trrandom in series,
+* which repeats with ngspice's seed (trnoise does not; a current source's trrandom keeps its first
+* value in this ngspice). Its steps start 7.3 ps off the whole-ns grid of the tester's edges.
 vrf rf_sin 0 dc 0 sin(0 {scenario == 1 ? 5m : vin_pp/2} {fin})
 vnoise rf_src rf_sin dc 0 trrandom(2 {scenario == 1 ? 50p : 1u} 7.3p {scenario == 1 ? 1m : 0} 0)
 rrf rf_src rf_in 50
 
-* Output load: the mixer LO buffer's first inverter, about 50 fF of gate.
-xmln lo_load lo_out vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xmlp lo_load lo_out vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
-* A stuck output (scenario 2): lo_out shorted to vss by 1 ohm; open (1 Tohm) otherwise.
-rstuck lo_out vss {scenario == 2 ? 1 : 1e12}
+* 50 fF gate load standing for the mixer LO buffer, on its own supply as in the doubler bench
+vload vddl 0 {vdd}
+xmln lo_load lo_out vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmlp lo_load lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps=44.58 pd=44.58
 
-* Tester pins: sources with 1 ns edges through 50 ohm, onto the pin and wire capacitance.
+* stuck output: 1 ohm to vss (scenario 2) or to vdd (scenario 3), else 1 Tohm
+rstucklo lo_out vss {scenario == 2 ? 1 : 1e12}
+rstuckhi lo_out vdd {scenario == 3 ? 1 : 1e12}
+
+* tester pins: 1 ns edges through 50 ohm onto pin and wire
 vtck tck_src 0 pulse(0 {vdd} {ttck0} {tedge} {tedge} {ttck/2 - tedge} {ttck})
 rtck tck_src tck 50
 ctck tck vss 20f
@@ -58,7 +47,7 @@ vten ten_src 0 pulse(0 {vdd} {ten} {tedge} {tedge} 1 2)
 rten ten_src test_en 50
 cten test_en vss 20f
 
-* Prescaler outputs into the logic: its clock pins and wire, about 10 fF each.
+* the logic's clock pins and wire
 cin8 clk_in8 vss 10f
 cout8 clk_out8 vss 10f
 
@@ -73,37 +62,36 @@ apor [por] [d_por] adc_band
 .model adc_band adc_bridge (in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
 aen [d_test_en d_por] d_test_en_l or_fast
 .model or_fast d_or (rise_delay=10p fall_delay=10p)
-* d_cosim: inputs and outputs in the module's port order, buses MSB first.
+* d_cosim: inputs and outputs in the module's port order, buses MSB first
 alogic [d_clk_in8 d_clk_out8 d_tck d_test_en_l] [d_done d_fail d_c3 d_c2 d_c1 d_c0] selftest_ivl
 .model selftest_ivl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest.vvp"] delay=10p
 adac [d_done d_fail d_c3 d_c2 d_c1 d_c0] [done fail c3 c2 c1 c0] dac_rail
 .model dac_rail dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
 
-* The run starts from the operating point with test_en low: every self-biased stage at its own bias,
-* the prescalers gated. With no LO (scenario 1) the prescaler's Schmitt trigger sits inside its
-* hysteresis, where the operating point may find its unstable middle state; a real macro has settled
-* into one of its two states while the supply came up, so the Schmitt's output starts low.
+* The run starts from the operating point with test_en low. With no LO the input prescaler's Schmitt
+* trigger sits inside its hysteresis, where the operating point may find its unstable middle state; a
+* powered-up macro has settled into one of its states, so the Schmitt's output starts low. This is the
+* deck's one inner node.
 .nodeset v(xtop.xcore.xsq.sb)=0
 
-* minbreak: with trrandom's breakpoints, an XSPICE event could land within 1e-22 s of a time point and
-* stop ngspice with "Timestep too small" (seen at the done edge, for some trrandom delays); breakpoints
-* closer than 0.1 ps are merged instead.
+* minbreak: with trrandom's breakpoints an XSPICE event could land within 1e-22 s of a time point and
+* stop ngspice with "Timestep too small"; breakpoints closer than 0.1 ps are merged instead.
 .option minbreak=1e-13
 .tran 5p {tstop} 0 10p
-.save v(done) v(fail) v(c3) v(c2) v(c1) v(c0) v(tck) v(test_en) v(clk_in8)
+.save v(done) v(fail) v(c3) v(c2) v(c1) v(c0) v(tck) v(test_en) v(clk_in8) v(clk_out8)
 
 .control
 run
 let n = length(time)
 let vlast = n - 1
-* A level is known where it is at least 20% of vdd away from vdd/2 (the dac's unknown level).
+* a level is known where it is at least 20% of vdd away from vdd/2, the dac's unknown level
 let band = 0.4 * vmid
 
-* test_en and done: time of the first sample above vdd/2; 1 s where there is none.
+* first sample above vdd/2; 1 s where there is none
 let t_en = vecmin(time + (1 - (v(test_en) gt vmid)))
 let t_done = vecmin(time + (1 - (v(done) gt vmid)))
 
-* tck rising edges after test_en up to and including done's own edge.
+* done_cycles: tck rising edges after test_en up to and including done's own; 99 where done never rose
 let tck_hi = v(tck) gt vmid
 let rises = tck_hi[1, n - 1] gt tck_hi[0, n - 2]
 let t_rise = time[1, n - 1]
@@ -115,19 +103,7 @@ if t_en < 1
   end
 end
 
-* Levels at the stop time: 1 high, 0 low, -1 unknown.
-let done_end = v(done)[vlast]
-let fail_end = v(fail)[vlast]
-let done_lvl = (done_end gt vmid + band) - (abs(done_end - vmid) lt band)
-let fail_lvl = (fail_end gt vmid + band) - (abs(fail_end - vmid) lt band)
-let expect_fail = scen ne 0
-let wrong_verdicts = 1
-if done_lvl = 1
-  if fail_lvl = expect_fail
-    let wrong_verdicts = 0
-  end
-end
-
+* count: the frozen count at the stop time; 99 where a bit is unknown
 let b3 = v(c3)[vlast]
 let b2 = v(c2)[vlast]
 let b1 = v(c1)[vlast]
@@ -138,16 +114,36 @@ if unknown_bits > 0
   let count = 99
 end
 
-* The input prescaler's rising edges after test_en (second review, case 1: with a dead input it must
-* stay still, whatever the leak and noise at rf_in).
+* wrong_verdicts: 0 where, at the stop time, done is high, and fail is low with a count of 7 to 9 for
+* a working macro, high with a count of 0 for every fault; else 1. An unknown level is wrong.
+let done_end = v(done)[vlast]
+let fail_end = v(fail)[vlast]
+let done_lvl = (done_end gt vmid + band) - (abs(done_end - vmid) lt band)
+let fail_lvl = (fail_end gt vmid + band) - (abs(fail_end - vmid) lt band)
+let expect_fail = scen ne 0
+let count_ok = (count eq 0) * expect_fail + (count ge 7) * (count le 9) * (1 - expect_fail)
+let wrong_verdicts = 1
+if done_lvl = 1
+  if fail_lvl = expect_fail
+    if count_ok = 1
+      let wrong_verdicts = 0
+    end
+  end
+end
+
+* both prescalers' rising edges after test_en; a dead input must leave both still
 let in8_hi = v(clk_in8) gt vmid
 let in8_rises = (in8_hi[1, n - 1] gt in8_hi[0, n - 2]) * (t_rise gt t_en)
 let in8_edges = floor(mean(in8_rises) * (n - 1) + 0.5)
+let out8_hi = v(clk_out8) gt vmid
+let out8_rises = (out8_hi[1, n - 1] gt out8_hi[0, n - 2]) * (t_rise gt t_en)
+let out8_edges = floor(mean(out8_rises) * (n - 1) + 0.5)
 
 echo "wrong_verdicts = $&wrong_verdicts"
 echo "done_cycles = $&done_cycles"
 echo "count = $&count"
 echo "in8_edges = $&in8_edges"
+echo "out8_edges = $&out8_edges"
 .endc
 
 .end

@@ -17,8 +17,9 @@
 * self-test's dead-input case: q toggling from 243 ns). Each stage now has weak keepers on A, B and out (see
 * insdbl_div8_tspc); benches/div8.sp's second transient holds clk high 500 ns, then low 500 ns, and prints
 * stuck_moves (q's crossings): 0 at tt, ss_cold and ff_hot, in all eight divider states (a scratch variant
-* of the bench stopping the clock 0 to 7 input periods later, at ff_hot). Their cost in speed: the divider
-* still divides at 2.8 GHz at ss_cold (benches/div8.sp fmax_ok at fclk = 2.8e9), 1.63 times the 1.72 GHz needed.
+* of the bench stopping the clock 0 to 7 input periods later, at ff_hot). With the keepers and the estimated
+* wire loads the divider divides at 2.3 GHz at ss_cold and not at 2.4 GHz (benches/div8.sp fmax_ok at
+* fclk = 2.3e9 and 2.4e9; 2.8 GHz without the wire loads), 1.34 times the 1.72 GHz needed.
 *
 * Sizes: L = 0.15 um everywhere but in the keepers (speed; the flip-flop's duty and trip points do not set any
 * figure); the keepers' long devices are explained beside them.
@@ -82,6 +83,22 @@ XMb1_n ob o3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 p
 XMb1_p ob o3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMb2_n q ob vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMb2_p q ob vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58
+
+* Estimated wire loads (until the block is drawn), by fan-out and length in a cell about 40 um long.
+* en_n runs the cell's length to the latch and the three stages' resets; each stage output reaches its
+* own D, its keepers and the next stage's five clocked gates.
+Cw_clk clk vss 1f
+Cw_en en vss 1f
+Cw_en_n en_n vss 3f
+Cw_enl enl vss 1f
+Cw_enlb enlb vss 0.5f
+Cw_ckn ckn vss 1f
+Cw_ck1 ck1 vss 2f
+Cw_o1 o1 vss 2f
+Cw_o2 o2 vss 2f
+Cw_o3 o3 vss 1.5f
+Cw_ob ob vss 0.5f
+Cw_q q vss 1f
 
 .ends insdbl_div8
 
@@ -154,4 +171,11 @@ XMkop out ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps
 XMkon out ob n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * idle reset: out low while en is low (the out keeper then holds 0 too: ob = 1)
 XMr out rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* Estimated wire loads (until the block is drawn): A and B each reach four or five gates and drains
+* inside the stage; the keepers' own nodes are short. out's wire is counted at the parent.
+Cw_a a vss 1f
+Cw_b b vss 1f
+Cw_ab ab vss 0.5f
+Cw_ob ob vss 0.5f
 .ends insdbl_div8_tspc

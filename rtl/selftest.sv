@@ -1,27 +1,9 @@
 `timescale 1ns/1ps
-// insdbl self-test: counts output cycles in a window of input cycles and latches a verdict for a
-// production tester on slow pins.
-//
-// Three unrelated clock domains:
-//   clk_in8   f_in/8 from the input prescaler (67.5 to 82.5 MHz)
-//   clk_out8  f_out/8 from the output prescaler (135 to 165 MHz)
-//   tck       the tester's clock, 20 MHz
-// test_en is asynchronous to all three. While it is low every register is cleared (asynchronous clear
-// only, so the logic maps onto sky130_fd_sc_hd flops with reset).
-//
-// clk_in8:  two flops take in test_en; then a window of 4 clk_in8 cycles (32 input periods) opens.
-//           When it closes done_in is set and holds.
-// clk_out8: two flops take in the window; a saturating 4-bit counter counts clk_out8 edges while it is
-//           high. A doubler gives 8 +- 1 (the +-1 is the phase of the two clocks at the crossing).
-//           The count is frozen at most 3 clk_out8 cycles (22 ns) after the window closes.
-// tck:      two flops take in done_in; the second sets done, with fail unless the count is 7 to 9.
-//           The count is read as held data: it froze at least 28 ns before the tck edge that reads it.
-//           Timeout: two flops take in test_en and start a counter; the edge on which it reaches
-//           TIMEOUT latches done with fail, unless done came first. With TIMEOUT = 5 that is the 7th tck
-//           edge after test_en, or the 8th if the first synchroniser flop misses the first edge.
-//           Once set, done and fail hold while test_en stays high.
-// Expected: working macro, count 8 and pass at about the 5th tck edge; dead input, timeout fail with
-// count 0; stuck output, done with count 0 and fail; output at f_in, count 4 and fail.
+// insdbl self-test: checks that the macro doubles, for a production tester on slow pins. On test_en a
+// window of 4 prescaled input cycles (clk_in8) gates a counter of prescaled output cycles (clk_out8), and
+// when the window closes the tester's clock (tck) reads the frozen count and latches done, with fail
+// unless the count is 7 to 9. A timeout on tck latches done with fail when the window never closes (a
+// dead input). test_en low clears every register asynchronously.
 
 module selftest (
     input  logic       clk_in8,
@@ -33,16 +15,16 @@ module selftest (
     output logic [3:0] count
 );
 
-  localparam logic [2:0] WINDOW = 3'd4;   // clk_in8 cycles in the window: 8 clk_out8 cycles
-  localparam logic [2:0] TIMEOUT = 3'd5;  // tck edges counted after the two-flop sync
+  localparam logic [2:0] WINDOW = 3'd4;   // clk_in8 cycles: 32 input periods, 8 clk_out8 cycles
+  localparam logic [2:0] TIMEOUT = 3'd6;  // tck edges counted after the two-flop sync
   localparam logic [3:0] PASS_MIN = 4'd7;
   localparam logic [3:0] PASS_MAX = 4'd9;
 
-  // ---- clk_in8 domain: the window ----
-  logic       en_i1, en_i2;   // test_en synchroniser
-  logic [2:0] win_cnt;        // clk_in8 cycles since the window opened
-  logic       window;         // the window, straight from a flop (it crosses into clk_out8)
-  logic       done_in;        // the window has closed
+  // clk_in8 domain: the window
+  logic       en_i1, en_i2;
+  logic [2:0] win_cnt;
+  logic       window;   // straight from a flop: it crosses into clk_out8
+  logic       done_in;
 
   always_ff @(posedge clk_in8 or negedge test_en) begin
     if (!test_en) begin
@@ -66,8 +48,10 @@ module selftest (
     end
   end
 
-  // ---- clk_out8 domain: the counter ----
-  logic win_o1, win_o2;  // window synchroniser
+  // clk_out8 domain: the counter
+  // A doubler gives 8 +- 1, the +-1 being the two clocks' phase at the crossing. The count is frozen at
+  // most 3 clk_out8 cycles (22 ns) after the window closes, at least 28 ns before the tck edge that reads it.
+  logic win_o1, win_o2;
 
   always_ff @(posedge clk_out8 or negedge test_en) begin
     if (!test_en) begin
@@ -81,10 +65,20 @@ module selftest (
     end
   end
 
-  // ---- tck domain: the verdict ----
-  logic       en_t1, en_t2;   // test_en synchroniser for the timeout
-  logic       done_t1;        // first flop of the done_in synchroniser; done is the second
-  logic [2:0] to_cnt;         // tck edges since the sync, saturating at TIMEOUT
+  // tck domain: the verdict and the timeout
+  // Timeout: en_t1 takes test_en on the first tck rising edge after it, en_t2 on the second, and to_cnt
+  // counts from the third, so done rises with fail on the 8th tck rising edge after test_en, unless the
+  // window's done came first. This holds for every phase of test_en against tck outside en_t1's recovery
+  // and removal window around a tck edge (from its recovery time before the edge to its removal time after
+  // it; at most 1.5 ns and 4.4 ns in the sky130_fd_sc_hd__dfrtp_1 tables at ss_n40C_1v60). Inside that
+  // window en_t1 takes test_en on that edge or on the next one (en_t2 resolves a metastable en_t1), and
+  // done with fail rises on the 7th edge after the one that took it: the 8th or 9th edge after test_en
+  // when test_en rose before that edge, the 7th or 8th when it rose after it. In time, done with fail
+  // comes 7 to 8 tck periods after test_en outside the window, and from 7 periods less the removal time
+  // to 8 periods plus the recovery time inside it.
+  logic       en_t1, en_t2;
+  logic       done_t1;   // first flop of the done_in synchroniser; done is the second
+  logic [2:0] to_cnt;
   logic       pass;
 
   assign pass = (count >= PASS_MIN) && (count <= PASS_MAX);

@@ -5,35 +5,47 @@ Input: the text file that benches/startup.sp writes with
 
     set wr_singlescale
     set wr_vecnames
-    wrdata startup.txt v(vdd) v(xtop.xin.g) v(xtop.xcore.xcmp.cg)
+    wrdata startup.txt v(vdd) inbuf cmpinv
 
 (read with harmonics.read_wrdata, so the same strict checks apply: header, columns, numbers, line end, time order).
+Every column after time other than the supply is a stage, named by its column (the deck names the vectors), unless
+--stage picks columns and names.
 
 For each stage its bias is the mean of its gate node over each input period T = 1/fin: consecutive whole periods
 aligned to end at the last sample, each mean integrated exactly for the piecewise-linear waveform through the
-samples. Its final value is the mean of the last FINAL_PERIODS periods. A period's mean is taken to hold at the
-end of its period (a causal running mean). The settle time is from the supply's first crossing of 90% of its
-final value (the last sample of v(vdd)) to the end of the last period whose mean is more than BAND (10 mV) from
-the final value, and 0 if none after the crossing is.
+samples. A period's mean is taken to hold at the end of its period (a causal running mean).
 
-A stage that has not settled by the end of the run prints a failing settle time, the run's length plus 1 ns:
-    - one of the last FINAL_PERIODS periods' means is more than BAND from the final value, or
-    - the mean of the last FINAL_PERIODS periods differs from that of the FINAL_PERIODS before them by more than
-      DRIFT (2 mV): the bias is still moving, so the final value itself is not yet known to within the band.
+The run's span is from the supply's first crossing of 90% of its final value (the last sample of v(vdd)) to the
+last sample. A stage's final value is the mean of its last FINAL_PERIODS periods. The settle time runs from the
+crossing to the end of the last period whose mean is more than BAND (10 mV) from the final value, and is 0 if none
+after the crossing is. The final value is held to a straight line fitted (least squares) to the period means that
+end in the last TAIL_FRACTION of the span, at least 2 FINAL_PERIODS of them.
+
+A stage that has not settled prints a failing settle time, the span plus 1 ns, where any of these holds:
+    - ramp: the fitted slope times the span is more than BAND. A bias still moving at that rate would leave the
+      band within another run of the same length, so the final value is not known to within the band. A slow
+      ramp fails here where the last periods alone would pass it: the 100x coupling-capacitor slip moves the
+      input stage's bias 12 to 16 mV per 100 ns at the end of the startup bench's run, 2 mV over the last
+      8 periods;
+    - band: one of the last FINAL_PERIODS periods' means is more than BAND from the final value;
+    - drift: the mean of the last FINAL_PERIODS periods differs from that of the FINAL_PERIODS before them by
+      more than DRIFT (2 mV).
 
 Figures, one a line as `name = number`:
 
-    settle_<stage>_ns   each stage's settle time in ns (inbuf, cmpinv by default)
+    settle_<stage>_ns   each stage's settle time in ns
     settle_ns           the worst (largest) of them
-    bias_<stage>_v      each stage's final bias in V
+    bias_<stage>_v      each stage's final value in V
+    ramp_<stage>_mv     the fitted slope times the span, in mV (signed; a settled stage is well inside +-10)
 
-Errors (a file harmonics.read_wrdata refuses, a missing column, a supply that never reaches 90%, fewer than
-2 FINAL_PERIODS whole periods after the crossing, no fin) print one line `settle: error: ...` on stderr and exit
-with code 2; no figure is printed.
+Errors (a file harmonics.read_wrdata refuses, a missing column, no stage, a stage name that is not a figure name,
+a supply that never reaches 90%, fewer than 2 FINAL_PERIODS whole periods in the fitted tail, no fin) print one
+line `settle: error: ...` on stderr and exit with code 2; no figure is printed.
 """
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -43,10 +55,11 @@ from harmonics import ExtractError, read_wrdata
 BAND = 0.010  # V: a period's mean further than this from the final value is unsettled
 DRIFT = 0.002  # V: largest change between the last two groups of FINAL_PERIODS means of a settled stage
 FINAL_PERIODS = 8  # periods averaged for the final value
-SUPPLY_FRACTION = 0.9  # the settle time starts where the supply first reaches this fraction of its final value
+TAIL_FRACTION = 0.2  # the line is fitted over the periods ending in this last part of the span
+SUPPLY_FRACTION = 0.9  # the span starts where the supply first reaches this fraction of its final value
 DEFAULT_FILE = "startup.txt"  # in $SIGNOFF_DIR
 DEFAULT_SUPPLY = "v(vdd)"
-DEFAULT_STAGES = (("inbuf", "v(xtop.xin.g)"), ("cmpinv", "v(xtop.xcore.xcmp.cg)"))
+STAGE_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 
 def supply_crossing(t, vdd, fraction=SUPPLY_FRACTION):
@@ -81,42 +94,75 @@ def period_means(t, v, period):
     return edges[1:], means
 
 
+def tail_slope(ends, means, period, t_start, t_end, final_periods=FINAL_PERIODS, fraction=TAIL_FRACTION):
+    """Return the slope in V/s of a line through the period means that end in the span's last part."""
+    span = t_end - t_start
+    inside = (ends - period >= t_start) & (ends >= t_end - fraction * span)
+    if np.count_nonzero(inside) < 2 * final_periods:
+        inside = ends - period >= t_start
+        inside[: max(0, len(ends) - 2 * final_periods)] = False
+    if np.count_nonzero(inside) < 2 * final_periods:
+        raise ExtractError(f"only {np.count_nonzero(ends - period >= t_start)} whole period(s) after the supply's "
+                           f"crossing at {t_start:.6g} s; {2 * final_periods} needed")
+    slope, _offset = np.polyfit(ends[inside] - t_end, means[inside], 1)
+    return float(slope)
+
+
 def settle(t, v, period, t_start, band=BAND, drift=DRIFT, final_periods=FINAL_PERIODS):
-    """Return (settle_s, final_v, settled) for one stage's gate node v(t)."""
+    """Return (settle_s, final_v, ramp_v, settled) for one stage's gate node v(t).
+
+    ramp_v is the tail fit's slope times the span from t_start to the last sample.
+    """
     ends, means = period_means(t, v, period)
-    after = np.count_nonzero(ends - period >= t_start)
-    if after < 2 * final_periods:
-        raise ExtractError(f"only {after} whole period(s) after the supply's crossing at {t_start:.6g} s; "
-                           f"{2 * final_periods} needed")
+    span = float(t[-1] - t_start)
+    ramp = tail_slope(ends, means, period, t_start, float(t[-1]), final_periods) * span
     final = float(np.mean(means[-final_periods:]))
     before = float(np.mean(means[-2 * final_periods:-final_periods]))
     off = np.abs(means - final) > band
-    settled = not np.any(off[-final_periods:]) and abs(final - before) <= drift
+    settled = abs(ramp) <= band and not np.any(off[-final_periods:]) and abs(final - before) <= drift
     if not settled:
-        return float(t[-1] - t_start + 1e-9), final, False
+        return span + 1e-9, final, ramp, False
     bad = np.flatnonzero(off)
     if len(bad) == 0:
-        return 0.0, final, True
-    return max(0.0, float(ends[bad[-1]] - t_start)), final, True
+        return 0.0, final, ramp, True
+    return max(0.0, float(ends[bad[-1]] - t_start)), final, ramp, True
 
 
-def analyse(path, fin, stages=DEFAULT_STAGES, supply=DEFAULT_SUPPLY):
+def header(path):
+    """Return the vector names on the first line of a wrdata file that read_wrdata has accepted."""
+    with open(path, "r", encoding="ascii") as stream:
+        return stream.readline().split()
+
+
+def default_stages(path, supply):
+    """Every column after time but the supply, each named by its column."""
+    names = [name for name in header(path)[1:] if name.lower() != supply.lower()]
+    if not names:
+        raise ExtractError(f"{path} has no stage column besides the supply '{supply}'")
+    return tuple((name, name) for name in names)
+
+
+def analyse(path, fin, stages=None, supply=DEFAULT_SUPPLY):
     """Return the figures as a list of (name, value) for the stages [(name, column), ...] in the file."""
+    t_sup, vdd = read_wrdata(path, supply)
+    if stages is None:
+        stages = default_stages(path, supply)
     if not stages:
         raise ExtractError("no stage to analyse")
-    t_sup, vdd = read_wrdata(path, supply)
+    for name, _column in stages:
+        if not STAGE_NAME.fullmatch(name):
+            raise ExtractError(f"stage name '{name}' is not a figure name (lower-case letters, digits, _)")
     t_start = supply_crossing(t_sup, vdd)
     period = 1.0 / fin
-    figures, worst = [], 0.0
-    biases = []
+    settles, biases, ramps = [], [], []
     for name, column in stages:
         t, v = read_wrdata(path, column)
-        seconds, final, _settled = settle(t, v, period, t_start)
-        figures.append((f"settle_{name}_ns", seconds * 1e9))
+        seconds, final, ramp, _settled = settle(t, v, period, t_start)
+        settles.append((f"settle_{name}_ns", seconds * 1e9))
         biases.append((f"bias_{name}_v", final))
-        worst = max(worst, seconds * 1e9)
-    figures.append(("settle_ns", worst))
-    return figures + biases
+        ramps.append((f"ramp_{name}_mv", ramp * 1e3))
+    worst = max(value for _name, value in settles)
+    return settles + [("settle_ns", worst)] + biases + ramps
 
 
 def _stage(text):
@@ -131,7 +177,7 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/%s)" % DEFAULT_FILE)
     parser.add_argument("--fin", help="input frequency in Hz (default: $SIGNOFF_FIN)")
     parser.add_argument("--stage", action="append", type=_stage,
-                        help="NAME=COLUMN, repeatable (default: inbuf=v(xtop.xin.g) cmpinv=v(xtop.xcore.xcmp.cg))")
+                        help="NAME=COLUMN, repeatable (default: every column but time and the supply)")
     parser.add_argument("--supply", default=DEFAULT_SUPPLY, help="supply column (default: v(vdd))")
     args = parser.parse_args(argv)
     try:
@@ -150,7 +196,7 @@ def main(argv=None):
             raise ExtractError(f"input frequency '{text}' is not a number") from None
         if not np.isfinite(fin) or fin <= 0:
             raise ExtractError(f"input frequency '{text}' is not a positive number")
-        figures = analyse(path, fin, tuple(args.stage) if args.stage else DEFAULT_STAGES, args.supply)
+        figures = analyse(path, fin, tuple(args.stage) if args.stage else None, args.supply)
     except ExtractError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 2

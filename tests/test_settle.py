@@ -1,8 +1,9 @@
 """Known-answer tests of the start-up settling measure, scripts/settle.py.
 
-Waveforms are written into tmp_path in ngspice's wrdata format (header `time v(vdd) v(xtop.xin.g) ...`) with
-non-uniform time steps: a supply ramp, and gate nodes made of a bias, a sine at fin (zero mean over each period)
-and an exponential tail whose per-period means are known in closed form, so the settle time is known exactly.
+Waveforms are written into tmp_path in ngspice's wrdata format (header `time v(vdd) inbuf cmpinv`, as the startup
+bench names its vectors) with non-uniform time steps: a supply ramp, and gate nodes made of a bias, a sine at fin
+(zero mean over each period) and an exponential tail whose per-period means are known in closed form, so the settle
+time is known exactly; ramps have known slopes.
 """
 
 import math
@@ -25,7 +26,8 @@ VDD = 1.8
 RAMP = 20e-9  # supply ramp 0 to VDD: the 90% crossing is at 18 ns
 END = 400e-9
 LINE = re.compile(r"([a-z0-9_]+) = (-?\d+(?:\.\d*)?(?:e[+-]\d+)?)")
-G, CG = "v(xtop.xin.g)", "v(xtop.xcore.xcmp.cg)"
+G, CG = "inbuf", "cmpinv"
+BENCH_END = 1020e-9  # the startup bench's run
 
 
 def times(end=END, seed=1):
@@ -194,7 +196,8 @@ def test_signoff_environment(tmp_path):
     write(tmp_path / "startup.txt", t, {"v(vdd)": supply(t), G: node(t), CG: node(t, step=0)})
     code, fig, err = run(env_extra={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_FIN": str(FIN)})
     assert code == 0, err
-    assert list(fig) == ["settle_inbuf_ns", "settle_cmpinv_ns", "settle_ns", "bias_inbuf_v", "bias_cmpinv_v"]
+    assert list(fig) == ["settle_inbuf_ns", "settle_cmpinv_ns", "settle_ns", "bias_inbuf_v", "bias_cmpinv_v",
+                         "ramp_inbuf_mv", "ramp_cmpinv_mv"]
 
 
 def _bad_cases(tmp_path):
@@ -210,7 +213,10 @@ def _bad_cases(tmp_path):
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines))
     cases["garbled"] = (path, "garbled")
-    cases["no column"] = (write(tmp_path / "nocol.txt", t, {"v(vdd)": supply(t), G: node(t)}), "no column")
+    cases["no stage"] = (write(tmp_path / "nostage.txt", t, {"v(vdd)": supply(t)}), "no stage column")
+    cases["no supply column"] = (write(tmp_path / "nosupcol.txt", t, {G: node(t), CG: node(t)}), "no column")
+    cases["node name"] = (write(tmp_path / "node.txt", t, {"v(vdd)": supply(t), "v(xtop.xin.g)": node(t)}),
+                          "not a figure name")
     cases["no supply"] = (write(tmp_path / "nosup.txt", t, {"v(vdd)": 0 * t, G: node(t), CG: node(t)}), "supply")
     low = supply(t)
     low[-1] = VDD  # a supply that jumps at the last sample: reaches 90% only there, no periods after it
@@ -226,8 +232,8 @@ def _bad_cases(tmp_path):
     return cases
 
 
-@pytest.mark.parametrize("case", ["truncated", "garbled", "no column", "no supply", "late supply", "short run",
-                                  "missing", "empty"])
+@pytest.mark.parametrize("case", ["truncated", "garbled", "no stage", "no supply column", "node name", "no supply",
+                                  "late supply", "short run", "missing", "empty"])
 def test_bad_input_fails(tmp_path, case):
     path, words = _bad_cases(tmp_path)[case]
     code, fig, err = run(path, "--fin", FIN)
@@ -247,3 +253,87 @@ def test_bad_settings_fail(tmp_path, args, words):
 def test_no_signoff_dir_fails():
     code, fig, err = run("--fin", FIN)
     assert code == 2 and fig == {} and "SIGNOFF_DIR" in err
+
+
+def test_stage_option_picks_and_names_columns(tmp_path):
+    t = times()
+    path = write(tmp_path / "s.txt", t, {"v(vdd)": supply(t), "v(xtop.xin.g)": node(t, step=0),
+                                         "v(xtop.xcore.xcmp.cg)": node(t, tau=60e-9)})
+    code, fig, err = run(path, "--fin", FIN, "--stage", "cmpinv=v(xtop.xcore.xcmp.cg)")
+    assert code == 0, err
+    assert list(fig) == ["settle_cmpinv_ns", "settle_ns", "bias_cmpinv_v", "ramp_cmpinv_mv"]
+    assert fig["settle_cmpinv_ns"] == pytest.approx(2 + 60 * math.log(20), abs=2)
+    code, fig, err = run(path, "--fin", FIN, "--stage", "inbuf=v(xtop.xin.gate)")
+    assert code == 2 and fig == {} and "no column" in err, err
+
+
+# Ramps: the startup bench's own length (1020 ns, supply crossing at 18 ns, a span of 1002 ns), so that the limit
+# is the bench's: a fitted slope that carries the bias 10 mV over 1002 ns, 1 mV per 100 ns.
+SPAN_NS = BENCH_END * 1e9 - 18
+
+
+def ramp_run(tmp_path, slope_mv_per_100ns, start=0.0, name="s.txt"):
+    """inbuf settled at 0.9 V plus a ramp of the given slope from start on; cmpinv settled."""
+    t = times(BENCH_END)
+    ramp = 1e-3 * slope_mv_per_100ns * np.clip(t - start, 0, None) / 100e-9
+    path = write(tmp_path / name, t, {"v(vdd)": supply(t), G: node(t, step=0) + ramp, CG: node(t, step=0)})
+    code, fig, err = run(path, "--fin", FIN)
+    assert code == 0, err
+    return fig
+
+
+@pytest.mark.parametrize("slope", [3.0, -3.0])
+def test_slow_ramp_fails(tmp_path, slope):
+    """3 mV over every 100 ns, up or down: each period's mean is near the last ones, yet the bias is not settled."""
+    fig = ramp_run(tmp_path, slope)
+    assert fig["ramp_inbuf_mv"] == pytest.approx(slope * SPAN_NS / 100, abs=0.1)
+    assert fig["settle_inbuf_ns"] == pytest.approx(SPAN_NS + 1, abs=1e-6)
+    assert fig["settle_ns"] == fig["settle_inbuf_ns"]
+    assert fig["settle_cmpinv_ns"] == 0.0
+
+
+def test_ramp_in_the_last_100_ns_fails(tmp_path):
+    """Flat, then 3 mV over the run's last 100 ns: the last 8 periods drift by only 0.4 mV."""
+    fig = ramp_run(tmp_path, 3.0, start=BENCH_END - 100e-9)
+    assert fig["ramp_inbuf_mv"] > 10
+    assert fig["settle_inbuf_ns"] == pytest.approx(SPAN_NS + 1, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope, settles", [(0.5, True), (0.8, True), (1.2, False), (2.0, False)])
+def test_ramp_limit_is_the_band_over_the_span(tmp_path, slope, settles):
+    """The limit sits at 1 mV per 100 ns: 0.8 passes and 1.2 fails, so a factor of 2 either way is caught."""
+    fig = ramp_run(tmp_path, slope)
+    assert fig["ramp_inbuf_mv"] == pytest.approx(slope * SPAN_NS / 100, abs=0.1)
+    failing = SPAN_NS + 1
+    assert (fig["settle_inbuf_ns"] < failing) == settles
+    if settles:
+        # the final value is the mean of the last 8 periods: the ramp 4 periods before the end
+        assert fig["bias_inbuf_v"] == pytest.approx(0.9 + 1e-5 * slope * (BENCH_END - 4 * T) * 1e9, abs=2e-5)
+
+
+def test_coupling_slip_ramp_fails(tmp_path):
+    """The 100x Cc slip: the gate ramps from 0.13 V towards 0.9 V with a 10 us time constant, 0.2 V at the end."""
+    t = times(BENCH_END)
+    gate = node(t, bias=0.9, step=-0.77, tau=10e-6, t0=0.0)
+    path = write(tmp_path / "s.txt", t, {"v(vdd)": supply(t), G: gate, CG: node(t, step=0)})
+    code, fig, err = run(path, "--fin", FIN)
+    assert code == 0, err
+    assert fig["bias_inbuf_v"] == pytest.approx(0.9 - 0.77 * math.exp(-BENCH_END / 10e-6), abs=1e-3)
+    assert fig["ramp_inbuf_mv"] == pytest.approx(77e-3 * math.exp(-BENCH_END / 10e-6) * SPAN_NS, rel=0.02)
+    assert fig["settle_inbuf_ns"] == pytest.approx(SPAN_NS + 1, abs=1e-6)
+
+
+@pytest.mark.parametrize("step, tau", [(0.3, 60e-9), (-0.4, 80e-9)])
+def test_exponential_inside_the_bench_run_passes(tmp_path, step, tau):
+    """A tail that settles well inside the bench's 1020 ns passes with the closed-form time."""
+    t = times(BENCH_END)
+    path = write(tmp_path / "s.txt", t, {"v(vdd)": supply(t), G: node(t, step=step, tau=tau),
+                                         CG: node(t, bias=0.85, step=0.0, amp=0.1)})
+    code, fig, err = run(path, "--fin", FIN)
+    assert code == 0, err
+    want, tail = expected_settle(step, tau, end=BENCH_END)
+    assert want * 1e9 == pytest.approx(2 + tau * 1e9 * math.log(abs(step) / 0.01), abs=T * 1e9 + 0.5)
+    assert fig["settle_inbuf_ns"] == pytest.approx(want * 1e9, abs=0.02)
+    assert fig["settle_ns"] == fig["settle_inbuf_ns"]
+    assert abs(fig["ramp_inbuf_mv"]) < 0.2  # the sine's sampling residue in the period means
+    assert fig["bias_inbuf_v"] == pytest.approx(0.9 + tail, abs=2e-5)

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""The doubler's cold start against its .ic start: both benches at the same corner and input, side by side.
+
+One `signoff sim` of the benches coldstart (400 ns from the operating point, no .ic) and doubler (80 ns from
+the .ic on the slow nodes) at each corner, at 0.3 Vpp and 0.66 GHz, without mismatch. The figures are read from
+the lines that signoff sim prints for each run (`BENCH CORNER k=v ...: name=value, ...`). The table (markdown)
+goes to stdout and, with --record, to a file, failures too: a figure that a run did not print is written as
+"missing" and the script exits with 1. Rows that the doubler's figures miss are signoff's to judge, not this
+script's; its exit code is noted under the table.
+"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+
+FIGURES = ("ratio", "duty_pct", "fin_suppression_db", "h4_suppression_db", "supply_mw")
+BENCHES = ("coldstart", "doubler")
+CONFIG = "signoff/insdbl.toml"
+VIN_PP = "0.3"
+FIN = "6.6e8"
+RUN_LINE = re.compile(r"(?P<bench>[a-z0-9_]+) (?P<corner>[a-z0-9_]+)(?: [^:]*)?: (?P<figures>.*)")
+FIGURE = re.compile(r"([a-z0-9_]+)=(\S+)")
+
+
+def parse(text):
+    """Return {(bench, corner): {figure: value}} from signoff sim's output."""
+    runs = {}
+    for line in text.splitlines():
+        match = RUN_LINE.fullmatch(line.strip())
+        if not match or match["bench"] not in BENCHES:
+            continue
+        figures = {}
+        for name, value in FIGURE.findall(match["figures"]):
+            try:
+                figures[name] = float(value.rstrip(","))
+            except ValueError:
+                pass
+        runs[(match["bench"], match["corner"])] = figures
+    return runs
+
+
+def netlists(out):
+    """The netlist tags (schematic, extracted) of the doubler's rows in the run's values.csv."""
+    path = os.path.join(out, "spec", "values.csv")
+    try:
+        with open(path, newline="") as stream:
+            return sorted({row["netlist"] for row in csv.DictReader(stream) if row.get("netlist")})
+    except (OSError, KeyError, csv.Error):
+        return []
+
+
+def table(runs, corners, tags):
+    lines = [
+        f"Cold start (benches/coldstart.sp, 400 ns from the operating point, figures over its last 60 ns) against",
+        f"the doubler bench (80 ns from its .ic) at {VIN_PP} Vpp and {float(FIN) / 1e9:.2f} GHz, no mismatch; "
+        f"{' and '.join(tags) if tags else 'netlist not reported'}; run by `make coldstart` "
+        f"(scripts/coldstart_compare.py).",
+        "",
+        "| corner | figure | coldstart | doubler | coldstart - doubler |",
+        "|---|---|---|---|---|",
+    ]
+    missing = 0
+    for corner in corners:
+        for name in FIGURES:
+            cold = runs.get(("coldstart", corner), {}).get(name)
+            warm = runs.get(("doubler", corner), {}).get(name)
+            missing += (cold is None) + (warm is None)
+            diff = f"{cold - warm:+.4g}" if cold is not None and warm is not None else "-"
+            cells = [f"{x:.5g}" if x is not None else "missing" for x in (cold, warm)]
+            lines.append(f"| {corner} | {name} | {cells[0]} | {cells[1]} | {diff} |")
+    return "\n".join(lines) + "\n", missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="coldstart_compare", description=__doc__.split("\n\n")[0])
+    parser.add_argument("--corners", default="tt,ss_cold,ff_hot", help="corners, with commas between them")
+    parser.add_argument("--out", default="build/signoff/coldstart", help="signoff sim's folder, emptied first")
+    parser.add_argument("--jobs", default="2", help="cores for signoff sim")
+    parser.add_argument("--record", help="also write the table to this file")
+    args = parser.parse_args(argv)
+    corners = [c for c in args.corners.split(",") if c]
+
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(corners), "--samples", "0",
+               "--at", f"vin_pp={VIN_PP}", "--at", f"fin={FIN}", "-j", args.jobs, "--out", args.out]
+    print("$ " + " ".join(command), flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+
+    text, missing = table(parse(done.stdout), corners, netlists(args.out))
+    if done.returncode != 0:
+        text += (f"\nsignoff sim exited with {done.returncode} (a row of the doubler bench missed, or a run "
+                 "failed).\n")
+    if missing:
+        text += f"\n{missing} figure(s) missing: a run failed or printed no such figure.\n"
+    print()
+    print(text, end="")
+    if args.record:
+        with open(args.record, "w") as stream:
+            stream.write("# insdbl cold start against the doubler bench\n\n" + text)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
