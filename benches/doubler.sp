@@ -24,10 +24,9 @@ xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps
 cci8 clk_in8 0 2f
 cco8 clk_out8 0 2f
 
-* Start from the settled bias of the slow nodes (DR-7): Cc's gate node, the
-* triangle, the reference and the comparator's AC-coupled gate sit near VDD/2.
+* Start from the settled bias of the slow nodes: Cc's gate node and the triangle sit near VDD/2. The
+* comparator's level shift, reference and AC-coupled gate take their bias from the operating point.
 .ic v(xtop.xin.g)={vdd/2} v(xtop.bufo)={vdd/2} v(xtop.xcore.tri)={vdd/2}
-+ v(xtop.xcore.xcmp.ref)={vdd/2} v(xtop.xcore.xcmp.cg)={vdd/2}
 
 .tran 1p 80n 0 4p
 .csparam fin_c={fin}

@@ -1,62 +1,74 @@
-* insdbl_xor: the matched-delay direct path, true/complement buffers on both
-* inputs, a transmission-gate XOR and the output inverter.
-* dir: the squarer's sq_dir; cmp: the comparator's output; lo: the doubled LO
-* into 50 fF and the output prescaler's gate.
-* lo = sq_int XOR (sq_int delayed by the comparator): high from each direct
-* edge to the comparator's next edge. Both XOR inputs arrive inverted.
+* insdbl_xor: direct path, equal-depth splitters, transmission-gate XOR and output buffer
 .subckt insdbl_xor vdd vss dir cmp lo
-* Direct path: dir (in phase with sq_int) -> a delay line of three
-* inverters -> copies of the comparator's output inverter (4 centred units in
-* fingers, entry C-1.5-0.5-k4f)
-* and of its second inverter (N 2, P 6), with the same loads. The odd delay
-* line makes every copied stage switch in the same direction as its original
-* at each input edge (co rises, cmp falls when sq_int rises), so their rise
-* and fall errors cancel between the paths instead of adding.
-* The delay line holds the part of the comparator's delay that no copy
-* holds: its pair pole and its output inverter's lag on a slow ramp
-* (comparator bench, about 188 ps at tt, against the ~40 ps that the RC terms
-* leave for it). Inverters N 2/0.15, P 5/0.15 at fan-out 1 (entry D-N2P5-10f:
-* 27 / 28 ps rise / fall at tt, 42 / 36 ps at ss_cold).
-XMl1n l1 dir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMl1p l1 dir vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMl2n l2 l1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMl2p l2 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMl3n l3 l2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMl3p l3 l2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMan da l3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 as=0.87 ad=0.58 ps=7.74 pd=5.16
-XMap da l3 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 as=1.305 ad=0.87 ps=10.74 pd=7.16
-XMapl da l3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=4 as=0.435 ad=0.29 ps=4.74 pd=3.16
-XMa2n dd da vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMa2p dd da vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-* Complement buffers, identical on both inputs: X -> Xb -> Xt.
-* N 2/0.15, P 4.4/0.15 (entry D-N2P4.4-10f: 28.5 / 27.6 ps at tt, equal; at
-* ss_cold 44.5 / 36.0 ps).
-XMb1n db dd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMb1p db dd vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 as=1.276 ad=1.276 ps=9.38 pd=9.38
-XMb2n dt db vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMb2p dt db vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 as=1.276 ad=1.276 ps=9.38 pd=9.38
-XMc1n cb cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMc1p cb cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 as=1.276 ad=1.276 ps=9.38 pd=9.38
-XMc2n ct cb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMc2p ct cb vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 as=1.276 ad=1.276 ps=9.38 pd=9.38
-* Transmission-gate XOR: x = c ? db : dt = dd XOR c. N 2/0.15, P 4/0.15:
-* ~1 kohm into the first output inverter's ~8 fF.
-XMt1n db ct x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMt1p db cb x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMt2n dt cb x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMt2p dt ct x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* Output buffer, two inverters: a light first stage on x, then N 5/0.15,
-* P 11/0.15 into 50 fF plus the prescaler's gate (entry D-N5P11-60f:
-* 20-80% rise 49 ps, fall 36 ps at tt).
-* lo = x = XOR(sq_int, its comparator-delayed copy).
+
+* direct path
+* Six equal standard-Vt inverters, about 230 ps at tt. Their delay scales over the corners as the
+* comparator's does (x1.4 at ss_cold, x0.8 at ff_hot); lvt stages scaled x1.2 and left 10 pp of duty
+* spread. Equal stages in pairs keep the squared input's duty.
+XMl1n l1 dir vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XMl1p l1 dir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMl2n l2 l1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XMl2p l2 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMl3n l3 l2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XMl3p l3 l2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMl4n l4 l3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XMl4p l4 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMl5n l5 l4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XMl5p l5 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMl6n dd l5 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
+XMl6p dd l5 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+
+* splitter on cmp
+* True side through two inverters, complement through a pass gate held on and one inverter: both outputs
+* come from equal inverters at equal depth. The two splitters are identical so that their residual skews
+* cancel in the XOR.
+XMcan ca cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcap ca cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMcgn cmp vdd cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcgp cmp vss cp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMctn ct ca vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMctp ct ca vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMcbn cb cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMcbp cb cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* splitter on dd, a copy of the one on cmp
+XMdan da dd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdap da dd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMdgn dd vdd dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdgp dd vss dp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMdtn dt da vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdtp dt da vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMdbn db dp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMdbp db dp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* transmission-gate XOR, x = ct ? dt : db
+XMt1n dt ct x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMt1p dt cb x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMt2n db cb x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMt2p db ct x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* output buffer into 50 fF and the output prescaler's gate
 XMo1n xo x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 XMo1p xo x vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 as=0.957 ad=0.957 ps=7.18 pd=7.18
 XMon lo xo vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMop lo xo vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
-* Estimated wire loads (until the block is drawn).
+
+* estimated wire loads, until the block is drawn; equal on the two sides of each splitter
+Cw_l1 l1 vss 2f
+Cw_l2 l2 vss 2f
+Cw_l3 l3 vss 2f
+Cw_l4 l4 vss 2f
+Cw_l5 l5 vss 2f
+Cw_dd dd vss 4f
+Cw_ca ca vss 2f
+Cw_cp cp vss 2f
 Cw_da da vss 2f
-Cw_dd dd vss 2f
-Cw_x x vss 3f
-Cw_xo xo vss 2f
+Cw_dp dp vss 2f
+Cw_ct ct vss 4f
+Cw_cb cb vss 4f
+Cw_dt dt vss 4f
+Cw_db db vss 4f
+Cw_x x vss 5f
+Cw_xo xo vss 3f
 Cw_lo lo vss 5f
 .ends insdbl_xor

@@ -1,0 +1,83 @@
+# insdbl comparator path and direct path, second design
+
+This note is the plan for the second comparator path and direct path of the insdbl doubler. It replaces the
+first design's decision stage, direct path and XOR input buffers. The integrator, the input stage, the
+squarer, the prescalers and the self-test logic are unchanged by it. Figures marked "scratch" come from a
+paths bench (an ideal 50% square with 20 ps edges into R1 C1 and into the direct path, the comparator and
+the XOR of this plan, 80 ns from the triangle's mean crossing, the last 16 periods measured, schematic with
+estimated wire loads); they were made while choosing the topology and are not sign-off figures.
+
+## What failed in the first design
+
+| case | seen (schematic) | cause |
+|---|---|---|
+| ss_cold, 0.66 GHz | duty 85%, 1.03 to 1.10 edges per period | the comparator's self-biased output inverter (standard-Vt, centred cell) conducts 18 uA at its trip point at ss_cold against 124 uA at tt and slows from 97 to 248 ps; its rail-driven copy in the direct path slows from 27 to 38 ps |
+| ss_cold | tail Vds 74 to 77 mV against Vdsat 139 mV | the 24/0.35 lvt pair needs Vgs 0.75 V at 230 uA and -40 C with the triangle at 0.81 V |
+| every corner | 10.4 ps of alternate-pulse error from the XOR alone | complements made by one inverter and then a second one: a direct edge passes one inverter on one pulse and two on the next |
+| every corner | decision moved early by T^2/(32 tau), 35 to 52 ps at tt | the AC coupling into the output inverter sits near 78 MHz |
+
+## The second design
+
+```
+ tri --+-----------------------------+
+       R2 (res_high_po)              |
+       +-- ref (C2) --> M1   M2 <----+          lvt pair, pfet_01v8_lvt mirror, RL across the drains
+                         \ /                     tail from ibias
+                         d2 --Cac--> cg --[decision inverter, self-biased by Rf]--> co --[i2]--> cmp
+                                                                                                  |
+ sq_dir --[R_d C_d delay]--[4 equal inverters]--> dd                                    splitter (ct, cb)
+                                                  |                                                |
+                                          splitter (dt, db) ----------- TG XOR --------------------+
+                                                                          |
+                                                              x --> two inverters --> lo (50 fF)
+```
+
+1. Pair. nfet_01v8_lvt, 96/0.35 in 8 fingers each (or 48/0.35, see item 9), 230 uA each, tail nfet_01v8
+   92/0.5 in 46 fingers of the 2/0.5 diode that takes ibias (20 uA in, 460 uA out). The wider pair brings
+   its Vgs at ss_cold from 0.75 V to about 0.65 V, so the tail keeps Vds >= Vdsat + 50 mV there. Mirror
+   pfet_01v8_lvt, RL across the drains for a gain near 2 and a drain pole near 30 ps.
+2. Coupling into the decision stage. Cac 0.65 pF (MIM) and Rf 150 kohm (res_high_po 0.35 um), so with the
+   inverter's gain near 10 the high-pass corner is 15 to 20 MHz and the early shift T^2/(32 tau) is 5 to 8 ps.
+3. Decision inverter. The standard-Vt centred cell is replaced by an lvt mix, per unit: nfet_01v8_lvt
+   1/0.15, pfet_01v8_lvt 2/0.35 and pfet_01v8 1.5/0.15, four units in unit fingers. Its trip point stays at
+   VDD/2 within -6.6 / +7.9 / +0.6 mV at tt / ss_cold / ff_hot (DC sweep), and its transconductance at the
+   trip point moves only from 413 to 240 to 469 uS per unit (the standard-Vt cell: 268 to 71 to 421), so
+   the decision no longer slows 2.5 times at ss_cold.
+4. i2. The same lvt-mix cell, two units, so that its trip point tracks the decision inverter's and co
+   crosses it at its own mean.
+5. Direct path. sq_dir through an RC delay (res_high_po into cap_mim_m3_1, tens of ps) and four equal
+   lvt-mix inverters (two units each). The inverters are copies of i2 and track the comparator's digital
+   part; four equal stages keep the squared input's duty (each stage's rise-fall error is undone by the
+   next). The RC delay is built from the integrator's own kinds of R and C, so it grows at ss_cold (res and
+   cap high) and shrinks at ff_hot where the integrator's duty term T/(16 R1 C1) moves the other way.
+6. Splitters. Each XOR input is split into true and complement at equal depth by one and the same
+   splitter: the true side through two inverters, the complement through a transmission gate (gates tied on)
+   and one inverter, both outputs from equal inverters, so every edge reaching the XOR has the same
+   driver.
+7. TG XOR and output. x = ct ? dt : db; x drives a small inverter and then the output inverter into
+   50 fF and the output prescaler's gate.
+8. Mean duty. D = 50% - T/(16 R1 C1) - T/(16 R2 C2) - T/(16 tau_ac) + 2 (tau_cmp - tau_dir)/T. The
+   direct path's delay is set so that D is near 50% at tt, 0.6 GHz.
+9. Open to measurement. The pair's gate capacitance on tri (about 190 fF for 96/0.35, 7% of C1) changes
+   with its current and makes the triangle's two ramps unequal; a smaller pair on tri (48/0.35) halves it at
+   some cost in headroom.
+
+## Figures so far (scratch, 0.66 GHz unless stated)
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator delay, tri crossing ref to cmp | 212 ps | 287 ps | 177 ps |
+| direct path (four inverters, no RC) | 116 ps | 141 ps | 101 ps |
+| duty, with an RC delay of about 100 ps in the direct path, 0.54 and 0.66 GHz | 46.0 to 47.3% | 44.6 to 45.4% | 46.6 to 48.5% |
+| alternate-pulse error dw, with ideal complements at the XOR, 0.66 / 0.54 GHz | 9.6 / 11.8 ps | 17.3 / 20.2 ps | 13.5 / 20.4 ps |
+| triangle's own alternate error (pair loading), 0.66 / 0.54 GHz | 4.7 / 7.0 ps | 4.2 / 6.2 ps | 6.6 / 9.7 ps |
+
+The first design at the same conditions gave a comparator delay of 184 / 383 / 130 ps (tt / ss_cold / ff_hot).
+
+## Budgets this plan is held to
+
+Mean duty 46 to 54% at every corner and input (specification 44 to 56%); spread of tau_cmp - tau_dir over
+the corners at most 30 ps; dw at most 13 ps at every corner (fin suppression >= 31 dB nominal, goal 28 dB);
+sigma(dw) <= 2 ps over the mismatch run at tt (comparator residue 1.2 ps, squarer 1.2 ps, paths and XOR
+0.8 ps); supply power <= 7 mW at tt; every self-biased stage's loop phase margin >= 60 deg and start-up
+< 1 us.
