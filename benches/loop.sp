@@ -29,7 +29,7 @@ insdbl loop: phase margin of each self-biased stage's loop through its Rf
 * divider moved the node by I times its Thevenin resistance). A name it does
 * not know makes a new floating node without an error, so the deck checks
 * that each injection moves the nodes behind it (run 2: g; run 3: cg; run 4:
-* cg), and that the hold reaches the comparator (ref within 10 mV of VDD/2 at
+* cg), and that the pair sits balanced (g2 within 10 mV of ref at
 * the operating point); if not, it prints an error line and no figure.
 * The method was checked on a linear two-pole stand-in of this loop (Cc 1 pF,
 * 50 ohm, Rf 100k, gm 1.2 mS) against the textbook break (a 1 GH inductor
@@ -57,15 +57,10 @@ xln lo_b lo_out 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 p
 xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps=44.58 pd=44.58
 cci8 clk_in8 0 2f
 cco8 clk_out8 0 2f
-* The comparator at its deciding point. With the sine off the squarer's
-* inverter chain rests at a rail (at tt, tri at 26 mV, the tail at 0 V, d2 at
-* 1.80 V), which turns the pair off and leaves d2 at the mirror's idle
-* voltage: not the point where the output inverter works (without this hold,
-* at tt, pm_cmpinv read 90.9 deg at fu 376 MHz, against 107.3 deg at 78 MHz
-* with it: Cac sees a high impedance at d2). A DC source through a 1 GH inductor (open above a few
-* Hz, so the AC analyses see none of it) holds tri, and through R2 ref, at
-* VDD/2, the triangle's mean: the pair sits balanced (tri = ref), as at each
-* crossing, and d2 has its working impedance behind Cac.
+* The comparator at its deciding point. The level shift holds the pair's gates at vb whatever tri does,
+* so the pair sits balanced (g2 = ref) with the sine off, as at each crossing, and d2 has its working
+* impedance behind Cac. tri itself rests near a rail with the sine off; a DC source through a 1 GH
+* inductor (open above a few Hz, so the AC analyses see none of it) holds it at VDD/2 as in operation.
 vtri trih 0 {vdd/2}
 ltri trih xtop.xcore.tri 1g
 * AC current injections (no DC): at the input stage's output, at the pair's
@@ -74,14 +69,14 @@ iout 0 xtop.bufo dc 0 ac 0
 id2 0 xtop.xcore.xcmp.d2 dc 0 ac 0
 ico 0 xtop.xcore.xcmp.co dc 0 ac 0
 
-.save v(xtop.xin.g) v(xtop.bufo) v(xtop.xcore.xcmp.cg) v(xtop.xcore.xcmp.co) v(xtop.xcore.xcmp.ref) v(vdd)
+.save v(xtop.xin.g) v(xtop.bufo) v(xtop.xcore.xcmp.cg) v(xtop.xcore.xcmp.co) v(xtop.xcore.xcmp.ref) v(xtop.xcore.xcmp.g2) v(vdd)
 .control
 set units=degrees
 op
-let vref = v(xtop.xcore.xcmp.ref)
-let ok0 = abs(vref - v(vdd)/2) le 0.01
+let vref = v(xtop.xcore.xcmp.g2) - v(xtop.xcore.xcmp.ref)
+let ok0 = abs(vref) le 0.01
 if ok0 eq 0
-  echo "loop: error: ref at $&vref V: the hold of tri does not reach the comparator"
+  echo "loop: error: g2 - ref = $&vref V: the pair is not balanced"
 end
 * 1: the source drives rf_in -> A of inbuf
 ac dec 50 1k 100g
