@@ -126,3 +126,95 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   them at ff_hot), and a clock-gating latch that passes en only while clk is low (dead-input runs at tt and
   ff_hot: in8_edges 0); the divider still divides 1.72 GHz at ss_cold. Both are held by the project's own
   rows div8_still and dead_input_still.
+
+## 15. The decision inverter slowed 2.5 times at ss_cold (R-1)
+- Seen: doubler bench, ss_cold, 0.66 GHz, first design: duty 85%, 1.03 to 1.10 edges per period. The
+  comparator's output inverter (standard-Vt centred cell, biased at its trip point) slowed from 97 to 248 ps
+  while its rail-driven copy slowed from 27 to 38 ps.
+- Cause: at 0.81 V and -40 C both standard-Vt devices sit below threshold at the trip point: 18 uA there
+  against 124 uA at tt.
+- Fix, in two steps. An lvt mix (nfet_01v8_lvt 1/0.15, pfet_01v8_lvt 2/0.35, pfet_01v8 1.5/0.15 a unit)
+  kept 16 uA a unit at ss_cold against 72 at tt and brought the duty to 44.6 to 52.5% (scratch paths bench),
+  but its pull-up was weak at ss_cold and its rise-fall error moved from +4 to -11 ps between corners. The
+  input stage's symmetric cell (entry S-2: 51 against 151 uA a unit, a curve that stays symmetric at
+  ss_cold) holds the comparator's duty error nearly constant over the corners (-17.7 / -17.6 / -14.5 ps
+  with a four-finger i2), and a fifth pfet finger in i2 trims that constant away.
+
+## 16. The pair's tail followed the triangle (R-2)
+- Seen: scratch paths bench with the triangle buffered: d2 alone carried an alternate-pulse error of 13 /
+  21 ps (tt / ss_cold) at its own mean, and 3 to 5 ps with an ideal tail current source.
+- Cause: with the triangle at VDD/2 the 460 uA tail sat at 0.1 to 0.16 V at ss_cold, in triode, and the
+  tail node follows the triangle's common mode. The tail current moved with it, and its product with the
+  pair's steering is an even-order term that shifts both crossings of d2's mean the same way in voltage.
+- Fix: the triangle is AC-coupled onto vb = 0.65 VDD (Cx 1.8 pF, Rb 11 kohm) with ref taken from the
+  shifted node through R2 C2, and the tail mirror runs at L = 1 um: tail at 0.2 to 0.25 V at ss_cold, d2's
+  error -0.9 / 3.3 ps at ss_cold / tt (scratch bench, schematic).
+
+## 17. Two decision chains from the pair's drains were skewed
+- Seen: scratch paths bench, a resistor-loaded pair with an AC-coupled decision chain on each drain: the
+  chain on the tri side switched 30 to 40 ps before the chain on the ref side, and dw was 28 to 65 ps.
+- Cause: with tri on one gate and a DC reference on the other, the ref side answers only through the tail
+  node, whose capacitance (mostly the ref device's gate-source capacitance) delays it.
+- Fix: abandoned. The comparator keeps one chain, and the XOR's complements come from equal-depth splitters.
+
+## 18. The lvt direct path did not follow the comparator over corners
+- Seen: scratch paths bench: the comparator's delay scaled x1.35 at ss_cold and x0.83 at ff_hot, the lvt-mix
+  direct path x1.2 and x0.87; duty spread 10 pp. Four standard-Vt inverters (x1.4, x0.8) held the duty
+  within 0.6 pp over the corners.
+- Fix: six equal standard-Vt inverters in the direct path (doubler bench, schematic: duty 46.9 to 51.2% at
+  every corner and input).
+
+## 19. The output buffer undid the equal-depth splitters
+- Seen: scratch paths bench: x's alternate pulses differed by 5 ps but lo_out's by 38 ps.
+- Cause: x was driven on one pulse through the splitter's pass gate and on the next through its inverter,
+  so x's edges had different slopes and the output buffer took them with different delays.
+- Fix: both splitter outputs come from equal inverters (the pass gate sits in front of one of them).
+
+## 20. The 80 ns doubler run had not settled at ss_cold
+- Seen: doubler deck run for 80, 160 and 300 ns at ss_cold, 0.3 Vpp, 0.66 GHz: the comparator's output duty
+  error read -30, -10 and -9 ps.
+- Cause: the decision stage's bias settles through Rf Cac (95 ns then) with an effective time constant of
+  25 to 30 ns at ss_cold, and the level shift's Rb Cx was 340 ns.
+- Fix: Rf Cac 40 ns, Rb Cx 20 ns, and the harmonic extractor's window from 40 ns. The cost is a decision
+  moved early by about 14 ps at tt, the same on both edges (a duty term, not an alternate error).
+
+## 21. A resistively loaded driver is faster than its capacitively loaded copy
+- Seen: squarer bench: sq_dir came 9 to 15 ps after sq_int with a 4/11 direct-path driver.
+- Cause: the R1 driver crosses VDD/2 early into its resistive divider; the direct-path driver has to charge
+  its gate load.
+- Fix (partial): a 10/27.5 direct-path driver, 4 to 10 ps.
+
+## 22. A centred trip point does not centre a self-biased inverter that is driven hard
+- Seen: squarer bench, 0.66 GHz: sq_int's duty error -23 / -24 / -23 ps at 0.3 Vpp and -10 / +5 / -12 ps at
+  1.2 Vpp (tt / ss_cold / ff_hot); the input stage's output alone +25 ps at ss_cold and 1.2 Vpp, its bias
+  28 mV under VDD/2 while its DC trip point was 1 mV off.
+- Cause: Rf equates the output's mean with the input's mean. The centred cell's pull-up at ss_cold is 0.37
+  of its pull-down for a 0.2 V step (scripts/tables/inv_symmetry.csv), so the output's upper knee is soft
+  and the bias falls until the areas match.
+- Fix (partial): the input stage and s1 from the symmetric cell, s2 nfet_01v8 against pfet_01v8_lvt: the
+  worst case fell from 24 to 18 ps. Open: ss_cold at 1.2 Vpp, +16 to +18 ps; the cell's DC trip point
+  (+13 mV at tt and ff_hot) is outside the 10 mV of DR-5, traded for the symmetric curve.
+
+## 23. The settling measure passed a ramp (R-4)
+- Cause: the only guard against a moving bias compared the last 8 periods with the 8 before, with a 2 mV
+  limit over about 15 ns; the Cc slip's bias moves 12 to 16 mV per 100 ns.
+- Fix: scripts/settle.py fits the tail of the per-period means and fails a stage whose slope would carry it
+  more than 10 mV over the run's length (the slip: 123 to 161 mV; a clean start at most 0.39 mV).
+
+## 24. The timeout latched one edge early (R-6)
+- Cause: the timeout counter starts on the third tck edge (two synchroniser flops) and compared against
+  TIMEOUT - 1, so it latched on edge TIMEOUT + 2, the 7th.
+- Fix: TIMEOUT = 6; `make timeout` shows the 8th edge at nine phases of test_en against tck.
+
+## 25. A dead input still runs the output prescaler
+- Seen: self-test bench, scenario 1 (a 10 mVpp leak and 1 mV rms of noise at rf_in): clk_out8 moved 47 to 70
+  times at tt and 4 to 7 times at ss_cold after test_en; the doubler bench at 10 mVpp gives ratio 1.85 to
+  1.94.
+- Cause: the input stage and the squarer turn the leak into a rail-to-rail square, and only the input
+  prescaler's tap has a Schmitt trigger.
+- Open: the verdict is right, because the window never opens without clk_in8; the project's row
+  dead_input_out_still lists the miss.
+
+## 26. `make coldstart` ran at the wrong frequency
+- Cause: `--at vin_pp=0.3,fin=6.6e8` is read as a vin_pp sweep over "0.3" and "fin=6.6e8".
+- Fix: one `--at` for each parameter; the target runs both benches side by side.
