@@ -1,7 +1,7 @@
 # insdbl: build, run and test. Everything built lands under build/ (not committed).
 #   make doubler   the main job: the whole macro at the typical corner, its figures printed
-#   make test      the tests: the extractor's known-answer tests, then `signoff run` on every configuration
-#                  in signoff/, then signoff/pending and the wall time
+#   make test      the tests: the extractor's known-answer tests, then the drawn core and `signoff run` on
+#                  every configuration in signoff/, then signoff/pending and the wall time
 # Both set up what they need first (a Python venv with numpy and pytest, the self-test logic for Icarus).
 
 SHELL := /bin/bash
@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl doubler test pytest signoff blocks tables coldstart clean
+.PHONY: all setup rtl timeout doubler test pytest signoff blocks tables coldstart clean layout
 
 all: rtl
 
@@ -22,7 +22,7 @@ setup: $(VENV)/.done rtl
 
 $(VENV)/.done:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 	touch $@
 
 # The self-test logic compiled for Icarus; benches/selftest.sp loads it into ngspice's d_cosim.
@@ -32,8 +32,22 @@ build/rtl/selftest.vvp: rtl/selftest.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/selftest.sv
 
+# The self-test's timeout edge at each phase of test_en against tck, in Icarus (fails unless every phase
+# latches done with fail on the 8th tck edge).
+timeout: build/rtl/selftest_timeout.vvp
+	vvp -n build/rtl/selftest_timeout.vvp
+
+build/rtl/selftest_timeout.vvp: rtl/selftest.sv tests/selftest_timeout_tb.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -s selftest_timeout_tb -o $@ rtl/selftest.sv tests/selftest_timeout_tb.sv
+
+# The drawn core: build/gds/insdbl_core.gds from layout/insdbl_core.py, its resistors and MIM capacitors drawn
+# by Magic's kit procedures (cached in build/layout).
+layout: setup
+	python3 layout/insdbl_core.py
+
 # The main job: the doubler at typical over the four input extremes (no mismatch draws).
-doubler: setup
+doubler: setup layout
 	signoff sim signoff/insdbl.toml doubler --corner tt --samples 0
 
 test: setup
@@ -47,10 +61,10 @@ test: setup
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
-# Block benches at the extreme corners (their figures are in doc/review.md).
+# Block benches at the extreme corners (their figures are in doc/design_review.rst).
 blocks: setup
 	for b in comparator squarer div8; do for c in tt ss_cold ff_hot; do \
 	  signoff sim signoff/insdbl.toml $$b --corner $$c --out build/signoff/blocks.$$b.$$c | head -n 1; done; done
@@ -64,6 +78,11 @@ tables: setup
 clean:
 	rm -rf build
 
-# DR-7: the cold-start run against the doubler bench at typical (0.3 Vpp, 0.66 GHz).
+# DR-7: the cold start against the doubler bench at 0.3 Vpp and 0.66 GHz at each corner, their figures side by
+# side in doc/coldstart.md (failures too). About an hour on two cores: too long for CI.
+COLDSTART_CORNERS ?= tt,ss_cold,ff_hot
+COLDSTART_RECORD ?= doc/coldstart.md
+COLDSTART_OUT ?= build/signoff/coldstart
 coldstart: setup
-	signoff sim signoff/insdbl.toml coldstart --corner tt --at vin_pp=0.3 --out build/signoff/coldstart
+	python3 scripts/coldstart_compare.py --corners $(COLDSTART_CORNERS) --jobs 2 \
+	  --out $(COLDSTART_OUT) --record $(COLDSTART_RECORD)

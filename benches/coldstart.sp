@@ -29,6 +29,8 @@ cci8 clk_in8 0 2f
 cco8 clk_out8 0 2f
 
 * Points are kept from 300 ns on only (tstart; the integration runs from 0).
+* KLU: a third faster than Sparse 1.3 on the extracted core, same figures.
+.options klu
 .tran 1p 400n 300n 4p
 .csparam fin_c={fin}
 .save v(lo_out) i(vdd) v(vdd)

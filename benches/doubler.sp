@@ -9,7 +9,11 @@ insdbl doubler: the macro from a 50 ohm sine into a 50 fF load inverter, test lo
 vdd vdd 0 {vdd}
 vload vddl 0 {vdd}
 * LO: a sine of vin_pp open-circuit behind 50 ohm.
-vsrc src 0 sin(0 {vin_pp/2} {fin})
+* The sine starts at the phase at which the triangle crosses its mean (a quarter period, less the
+* integrator's own lag, after the squared input's edge, which comes about 0.2 ns after the sine's rising
+* zero crossing), so that the .ic below puts every slow node near its running value.
+.param phase={360*(0.23 + 0.2e-9*fin)}
+vsrc src 0 sin(0 {vin_pp/2} {fin} 0 0 {phase})
 rsrc src rf_in 50
 * Bias reference: 20 uA from vdd, sunk by the macro.
 ibias vdd ibias 20u
@@ -24,10 +28,13 @@ xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps
 cci8 clk_in8 0 2f
 cco8 clk_out8 0 2f
 
-* Start from the settled bias of the slow nodes: Cc's gate node and the triangle sit near VDD/2. The
-* comparator's level shift, reference and AC-coupled gate take their bias from the operating point.
-.ic v(xtop.xin.g)={vdd/2} v(xtop.bufo)={vdd/2} v(xtop.xcore.tri)={vdd/2}
+* Start from the settled bias of the slow nodes: the triangle at its mean, Cc's gate node at the input
+* stage's bias plus the sine's value at t = 0. The comparator's level shift, reference and AC-coupled gate
+* take their bias from the operating point.
+.ic v(xtop.xin.g)={vdd/2 + vin_pp/2*sin(phase*3.14159265/180)} v(xtop.xcore.tri)={vdd/2}
 
+* KLU: a third faster than Sparse 1.3 on the extracted core, same figures.
+.options klu
 .tran 1p 80n 0 4p
 .csparam fin_c={fin}
 .save v(lo_out) i(vdd) v(vdd)

@@ -24,6 +24,8 @@ cci8 clk_in8 0 2f
 cco8 clk_out8 0 2f
 
 .ic v(xtop.xin.g)={vdd/2} v(xtop.bufo)={vdd/2} v(xtop.xcore.tri)={vdd/2}
+* KLU: a third faster than Sparse 1.3 on the extracted core, same figures.
+.options klu
 .tran 1p 120n 0 4p
 .csparam fin_c={fin}
 .save v(xtop.xcore.sq_int) v(xtop.xcore.tri) v(xtop.xcore.xcmp.g2) v(xtop.xcore.xcmp.ref)

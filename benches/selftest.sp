@@ -26,7 +26,9 @@ ibias vdd ibias 20u
 * 0.3 Vpp) and 1 mV rms of gaussian noise, new every 50 ps. The noise comes from trrandom in series,
 * which repeats with ngspice's seed (trnoise does not; a current source's trrandom keeps its first
 * value in this ngspice). Its steps start 7.3 ps off the whole-ns grid of the tester's edges.
-vrf rf_sin 0 dc 0 sin(0 {scenario == 1 ? 5m : vin_pp/2} {fin})
+* The sine starts at the doubler bench's phase, where the triangle crosses its mean (see the .ic below).
+.param phase={360*(0.23 + 0.2e-9*fin)}
+vrf rf_sin 0 dc 0 sin(0 {scenario == 1 ? 5m : vin_pp/2} {fin} 0 0 {phase})
 vnoise rf_src rf_sin dc 0 trrandom(2 {scenario == 1 ? 50p : 1u} 7.3p {scenario == 1 ? 1m : 0} 0)
 rrf rf_src rf_in 50
 
@@ -68,15 +70,21 @@ alogic [d_clk_in8 d_clk_out8 d_tck d_test_en_l] [d_done d_fail d_c3 d_c2 d_c1 d_
 adac [d_done d_fail d_c3 d_c2 d_c1 d_c0] [done fail c3 c2 c1 c0] dac_rail
 .model dac_rail dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
 
-* The run starts from the operating point with test_en low. With no LO the input prescaler's Schmitt
-* trigger sits inside its hysteresis, where the operating point may find its unstable middle state; a
-* powered-up macro has settled into one of its states, so the Schmitt's output starts low. This is the
-* deck's one inner node.
-.nodeset v(xtop.xcore.xsq.sb)=0
+* The tester raises test_en on a running macro: supply and LO on for a microsecond and more, past the
+* start-up (startup bench: under 0.3 us at every corner). The run starts there, as the doubler bench does,
+* from the settled slow nodes: the triangle at its mean and Cc's gate node at the input stage's bias plus
+* the sine's value at t = 0; test_en starts low.
+.ic v(xtop.xin.g)={vdd/2 + (scenario == 1 ? 5m : vin_pp/2)*sin(phase*3.14159265/180)} v(xtop.xcore.tri)={vdd/2}
+* With no LO the input prescaler's Schmitt trigger sits inside its hysteresis, where the operating point
+* may find its unstable middle state; a powered-up macro has settled into one of its states, so the
+* Schmitt's tap (a core port, named alike in the schematic and the extracted core) starts high.
+.nodeset v(xtop.sq_tap)={vdd}
 
 * minbreak: with trrandom's breakpoints an XSPICE event could land within 1e-22 s of a time point and
 * stop ngspice with "Timestep too small"; breakpoints closer than 0.1 ps are merged instead.
 .option minbreak=1e-13
+* KLU: a third faster than Sparse 1.3 on the extracted core, same figures.
+.options klu
 .tran 5p {tstop} 0 10p
 .save v(done) v(fail) v(c3) v(c2) v(c1) v(c0) v(tck) v(test_en) v(clk_in8) v(clk_out8)
 

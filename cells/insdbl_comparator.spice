@@ -4,7 +4,7 @@
 * level shift
 * tri is AC-coupled onto vb = 0.65 VDD so that the lvt pair's tail keeps about 0.2 V at ss_cold (the
 * triangle's own mean, VDD/2, left it 0.06 V and in triode). Cx 1.8 pF against the pair's 50 fF of gate
-* passes 97% of the triangle; Rb Cx = 340 ns, so the coupling moves each crossing by under 1 ps.
+* passes 97% of the triangle; Rb Cx = 20 ns, some 12 periods of the triangle.
 XCx g2 tri sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
 XRb vb g2 vss sky130_fd_pr__res_high_po_0p35 l=12 mult=1
 * vb divider, 65k over 121k, 9.7 uA at tt
@@ -16,13 +16,13 @@ XCb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
 XR2 g2 ref vss sky130_fd_pr__res_high_po_0p35 l=20 mult=1
 XC2 ref vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mult=1
 
-* tail mirror, 20 uA in, 460 uA out
+* tail mirror, 20 uA in, 46:1, 0.86 mA out at tt (0.82 at ss_cold, 0.87 at ff_hot)
 * L = 1 um: at L = 0.5 the tail's current followed the tail node, which moves with the triangle, and the
 * product of that with the pair's steering put a 13 to 23 ps alternate error into d2.
 XM5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XM6 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=92 l=1 nf=46 as=13.92 ad=13.34 ps=109.9 pd=105.3
 
-* pair, 230 uA each, Vgs 0.65 V at tt
+* pair, 0.43 mA each at balance
 XM1 d1 ref tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=8 as=4.35 ad=3.48 ps=32.9 pd=26.32
 XM2 d2 g2 tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 nf=8 as=4.35 ad=3.48 ps=32.9 pd=26.32
 
@@ -52,14 +52,4 @@ XM7c co cg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=8 as=2.175 ad=1.74
 XM8a cmp co vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 nf=5 as=0.435 ad=0.435 ps=4.74 pd=4.74
 XM8b cmp co vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XM8c cmp co vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=5 as=1.305 ad=1.305 ps=10.74 pd=10.74
-
-* estimated wire loads, until the block is drawn
-Cw_g2 g2 vss 6f
-Cw_ref ref vss 6f
-Cw_tail tail vss 8f
-Cw_d1 d1 vss 6f
-Cw_d2 d2 vss 10f
-Cw_cg cg vss 8f
-Cw_co co vss 5f
-Cw_cmp cmp vss 4f
 .ends insdbl_comparator

@@ -11,6 +11,4 @@ XR1 in tri vss sky130_fd_pr__res_high_po_2p85 l=8 mult=1
 * C1: 2.5 pF of MIM as two 25 x 25 um plates (2 fF/um2), top plate on tri.
 XC1a tri vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1
 XC1b tri vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=1
-* Estimated wire load of tri (until the block is drawn).
-Cw_tri tri vss 5f
 .ends insdbl_integrator

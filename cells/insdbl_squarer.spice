@@ -34,30 +34,21 @@ XMip sq_int sq vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 as=12.76 ad=12.76 ps=
 * it fast; at 10/27.5 it comes 4 to 10 ps after (squarer bench, skew_ps).
 XMdn sq_dir sq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMdp sq_dir sq vdd vdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.15 as=7.975 ad=7.975 ps=55.58 pd=55.58
-* Schmitt trigger on in (six devices): thresholds VDD/2 +0.20/-0.24 V at tt,
-* +0.26/-0.39 V at ss_cold, +0.18/-0.16 V at ff_hot (DC sweep), far above the
-* amplified leak or noise of a dead input (tens of mV there) and below the
-* smallest signal (+-0.68 V at 0.3 Vpp in, ss_cold, squarer bench). Stacks of
-* 1/0.15 (N) and 2/0.15 (P); the feedback devices at the kit's least width
-* set the hysteresis (with 1 um and 2 um feedback it was +-0.34 V at tt and
-* +0.38/-0.45 V at ss_cold, more than the signal there).
-XMs1 sa in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMs2 sb in sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMs3 sa sb vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XMs4 sc in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMs5 sb in sc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMs6 sc sb vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* Tap buffer: restores the Schmitt's edges and drives the prescaler's gate.
-XMtn sq_tap sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMtp sq_tap sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* Estimated wire loads (until the block is drawn). The Schmitt's inner nets
-* are short local straps; sq_tap runs to the input prescaler's gate.
-Cw_n1 n1 vss 3f
-Cw_sq sq vss 5f
-Cw_int sq_int vss 5f
-Cw_dir sq_dir vss 3f
-Cw_sa sa vss 0.5f
-Cw_sb sb vss 1f
-Cw_sc sc vss 0.5f
-Cw_tap sq_tap vss 2f
+* Schmitt trigger on in (six devices): thresholds VDD/2 +0.16/-0.11 V at tt,
+* +0.21/-0.11 V at ss_cold, +0.09/-0.15 V at ff_hot (DC sweep), outside a dead
+* input's leak and noise (+-30 mV around the bias at bufo) and inside the
+* smallest signal (+-0.36 V at 0.3 Vpp and 0.66 GHz, ss_cold, into the drawn
+* core). The stacks are lvt: with standard-Vt stacks the devices sit near
+* threshold at ss_cold, the hysteresis opened to +0.26/-0.39 V, and sb, with
+* the drawn core's 11 fF of wiring, rose too slowly to flip at 0.3 Vpp.
+XMs1 sa in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMs2 sb in sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMs3 sa sb vdd vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
+XMs4 sc in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMs5 sb in sc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMs6 sc sb vss vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+* Tap buffer: restores the Schmitt's edges and drives the prescaler's gate,
+* small so as to load sb lightly.
+XMtn sq_tap sb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMtp sq_tap sb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends insdbl_squarer

@@ -21,25 +21,26 @@ XMl6p dd l5 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 p
 * splitter on cmp
 * True side through two inverters, complement through a pass gate held on and one inverter: both outputs
 * come from equal inverters at equal depth. The two splitters are identical so that their residual skews
-* cancel in the XOR.
+* cancel in the XOR. Output inverters N 3 / P 7.5 and first pfets 5 um, sized on the extracted core, whose
+* wiring loads the splitters more than the schematic did.
 XMcan ca cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMcap ca cmp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMcap ca cmp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMcgn cmp vdd cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMcgp cmp vss cp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMctn ct ca vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMctp ct ca vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMcbn cb cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMcbp cb cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMctn ct ca vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMctp ct ca vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
+XMcbn cb cp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMcbp cb cp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
 
 * splitter on dd, a copy of the one on cmp
 XMdan da dd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMdap da dd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMdap da dd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMdgn dd vdd dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMdgp dd vss dp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMdtn dt da vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMdtp dt da vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMdbn db dp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMdbp db dp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMdtn dt da vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMdtp dt da vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
+XMdbn db dp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMdbp db dp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
 
 * transmission-gate XOR, x = ct ? dt : db
 XMt1n dt ct x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -52,23 +53,4 @@ XMo1n xo x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.5
 XMo1p xo x vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 as=0.957 ad=0.957 ps=7.18 pd=7.18
 XMon lo xo vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMop lo xo vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 as=3.19 ad=3.19 ps=22.58 pd=22.58
-
-* estimated wire loads, until the block is drawn; equal on the two sides of each splitter
-Cw_l1 l1 vss 2f
-Cw_l2 l2 vss 2f
-Cw_l3 l3 vss 2f
-Cw_l4 l4 vss 2f
-Cw_l5 l5 vss 2f
-Cw_dd dd vss 4f
-Cw_ca ca vss 2f
-Cw_cp cp vss 2f
-Cw_da da vss 2f
-Cw_dp dp vss 2f
-Cw_ct ct vss 4f
-Cw_cb cb vss 4f
-Cw_dt dt vss 4f
-Cw_db db vss 4f
-Cw_x x vss 5f
-Cw_xo xo vss 3f
-Cw_lo lo vss 5f
 .ends insdbl_xor

@@ -1,0 +1,43 @@
+insdbl core: the drawn core from the input stage into the 50 fF load, test logic idle
+* Prints duty_pct, ratio, fin_suppression_db and h4_suppression_db (the
+* harmonic extractor, the bench's post script).
+.param vin_pp=0.6 fin=6e8
+.include ../cells/insdbl_inbuf.spice
+.include ../cells/insdbl_core.spice
+.include ../cells/insdbl_div8.spice
+
+* Supply; the load inverter has its own supply.
+vdd vdd 0 {vdd}
+vload vddl 0 {vdd}
+* LO: a sine of vin_pp open-circuit behind 50 ohm.
+vsrc src 0 sin(0 {vin_pp/2} {fin})
+rsrc src rf_in 50
+ibias vdd ibias 20u
+vten test_en 0 0
+
+xin vdd 0 rf_in bufo insdbl_inbuf
+xcore vdd 0 bufo ibias lo_out sq_tap insdbl_core
+
+* The core's other loads in the macro: both prescalers, gated off.
+xdi vdd 0 sq_tap test_en clk_in8 insdbl_div8
+xdo vdd 0 lo_out test_en clk_out8 insdbl_div8
+cci8 clk_in8 0 2f
+cco8 clk_out8 0 2f
+
+* 50 fF gate load standing for the mixer LO buffer: N 10/0.15, P 22/0.15.
+xln lo_b lo_out 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps=44.58 pd=44.58
+
+* Start from the settled bias of the slow nodes, as the doubler bench does: Cc's gate node and the triangle
+* near VDD/2; the comparator's level shift, reference and AC-coupled gate from the operating point.
+.ic v(xin.g)={vdd/2} v(bufo)={vdd/2} v(xcore.tri)={vdd/2}
+
+.tran 1p 80n 0 4p
+.save v(lo_out)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata lo_out.txt v(lo_out)
+.endc
+.end

@@ -1,0 +1,174 @@
+insdbl design review table
+==========================
+
+Each finding of the design reviews, with its failing case, its severity, the fix or the reason for none, and
+the test or run that covers it with that run's figure. DR-1 to DR-7 come from the review of the first plan,
+case 1 from the second review of that plan, R-1 to R-7 from the review of the first whole circuit, and F-1 to
+F-8 from the review of the second comparator path (doc/comparator-path.md). Figures say schematic (transistor
+level with estimated wire loads) or extracted (the drawn core's extracted netlist), and name their run:
+"doubler" is ``signoff sim signoff/insdbl.toml doubler --corner tt,ss_cold,ff_hot --samples 0``, "mismatch"
+the same bench at tt with ``--samples 30``, and the other benches likewise by name, on the commit that carries
+this table unless a row says otherwise.
+
+Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with its figure
+   * - DR-1
+     - The plain comparator is about ten times too slow: its clipped drain returns in 0.25 to 0.5 ns, duty 75
+       to 90% at tt.
+     - blocks
+     - A linear pair (gain near 2) AC-coupled into a self-biased decision stage. The own delay of 60 ps that
+       the plan asked for was not reached (280 / 368 / 234 ps at tt / ss_cold / ff_hot, comparator bench,
+       schematic); instead the direct path is built to follow that delay over the corners (F-2, R-1).
+     - Paths bench: comparator minus direct path 52.6 to 56.4 / 44.0 to 47.2 / 46.1 to 50.2 ps at 0.54 to 0.66
+       GHz, a spread of 12 ps (schematic). Rows doubles and duty (see R-1).
+   * - DR-2
+     - The plain comparator's threshold drifts 45 to 90 mV over supply and its edges are unequal.
+     - blocks
+     - Cac removes the drain's mean and the self-biased decision stage trips at it, so offsets cancel while
+       the pair is linear. The pair's tail no longer follows the triangle (R-2).
+     - Comparator bench rise minus fall 2.3 / 1.3 / 9.3 ps (schematic); row fin_suppression 27.6 to 47.9 dB
+       over the three corners (doubler, schematic).
+   * - DR-3
+     - The mismatch row's dB statistic is skewed; sigma(dw) must stay near 2 ps.
+     - blocks
+     - sigma(dw) budget of 2 ps, no systematic error built in.
+     - Row fin_suppression_mismatch 25.9 dB, mean minus three sigma of 30 samples at tt, 0.3 Vpp, 0.66 GHz
+       (mismatch, schematic). The harmonic extractor's known-answer tests state its floor.
+   * - DR-4
+     - A large pair kicks the reference: both crossings early by about 33 ps.
+     - risks
+     - A 24/0.35 pair; ref sits on C2 = 0.5 pF behind R2.
+     - Comparator bench: ref ripple 8.7 / 5.2 / 14.4 mV peak to peak, most of it R2 C2's own ripple, which
+       moves both crossings alike (schematic).
+   * - DR-5
+     - A self-biased inverter that clips shifts its own bias: 10 mV of trip error is 4 ps of dw.
+     - risks
+     - The input stage, the squarer's first stage and the decision stage use the symmetric cell, chosen for a
+       transfer curve that stays point-symmetric over the corners. Its DC trip point is +13 / +4 / +12 mV
+       from VDD/2, outside the 10 mV asked, traded for the symmetry that sets the duty of a hard-driven stage
+       (design notes 22).
+     - Squarer bench: duty error of sq_int within -7.7 to +17.7 ps over the three corners and both
+       amplitudes (schematic); open at ss_cold and 1.2 Vpp (signoff/pending).
+   * - DR-6
+     - Short squarer devices miss the mismatch share.
+     - risks
+     - Squarer and input stage in unit fingers of the symmetric cell, mostly L = 0.35 um.
+     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic); row power 4.6 to 5.0 mW at tt (doubler,
+       schematic).
+   * - DR-7
+     - CI time, and a run measured too soon after a cold start.
+     - risks
+     - The doubler bench runs 80 ns from .ic on the slow nodes and measures from 40 ns; the decision stage's
+       and the level shift's time constants were shortened so that 40 ns suffices (design notes 20).
+     - ``make coldstart`` (doc/coldstart.md): the cold start beside the doubler bench at 0.3 Vpp, 0.66 GHz at
+       each corner. CI prints its wall time.
+   * - Case 1
+     - A dead input's amplified noise could clock the input prescaler and pass the self-test.
+     - blocks
+     - The input prescaler is clocked through a Schmitt trigger; the self-test bench injects a 10 mVpp leak and
+       seeded noise with no LO. The output prescaler still toggles on the leak, which the core doubles
+       (design notes 25); the verdict stays right because the window never opens.
+     - Rows dead_input_still (0 input-prescaler edges) and selftest_verdict; the project row
+       dead_input_out_still lists the output prescaler's edges as a miss.
+   * - R-1
+     - The decision inverter does not track its copy: at ss_cold, 0.66 GHz, duty 85% and pulses merge.
+     - blocks
+     - The decision stage and i2 are built from the symmetric cell (51 uA a unit at ss_cold against 9 for the
+       standard-Vt cell), and the direct path is six standard-Vt inverters whose delay scales as the
+       comparator's does (design notes 15, 18).
+     - Doubler: ratio 2 and duty 46.9 to 51.2% at every corner and input (schematic); paths bench above.
+   * - R-2
+     - The tail leaves saturation at ss_cold (Vds 74 mV against Vdsat 139 mV).
+     - blocks
+     - The triangle is AC-coupled onto vb = 0.65 VDD, with ref taken from the shifted node through R2 C2;
+       tail mirror at L = 1 um (design notes 16).
+     - Comparator at ss_cold: tail at 0.20 to 0.25 V (scratch run, schematic); d2's own alternate error
+       from 21 to under 1 ps at ss_cold.
+   * - R-3
+     - The XOR passes a direct edge through one inverter on one pulse and two on the next: 10.4 ps.
+     - blocks
+     - Both XOR inputs are split into true and complement by identical equal-depth splitters, each output
+       from an equal inverter (design notes 19).
+     - Doubler: fin suppression 27.6 to 47.9 dB at every corner and input (schematic).
+   * - R-4
+     - The settling measure passes a bias that is still ramping (the Cc slip met startup at ss_cold).
+     - blocks
+     - scripts/settle.py fails a stage whose tail slope would carry it more than 10 mV over the run.
+     - tests/test_settle.py (slow ramps fail, settling exponentials pass); the cc_decimal_slip fault fails the
+       startup row at every corner and input; startup 117 to 259 ns (schematic).
+   * - R-5
+     - Only the output stuck low is tested, and the verdict ignores the count.
+     - blocks
+     - Scenario 3 (lo_out stuck high); the verdict checks the count (7 to 9 working, 0 for each fault); the
+       dead input prints both prescalers' edges.
+     - Rows selftest_verdict, selftest_done, selftest_stuck_high_verdict, selftest_stuck_high_done.
+   * - R-6
+     - The timeout latches on the 7th tck edge, not after 8 cycles.
+     - blocks
+     - TIMEOUT = 6: done with fail on the 8th tck edge after test_en (the 9th when test_en lands in the first
+       flop's recovery window before an edge).
+     - ``make timeout`` (nine phases, all on edge 8); row selftest_done with a dead input: 8.
+   * - R-7
+     - The cold start was run at 0.6 GHz and compared with nothing; wire loads were missing.
+     - minor
+     - ``make coldstart`` runs both benches at 0.3 Vpp and 0.66 GHz at each corner and records them; every
+       routed net of div8, the XOR, the comparator and the squarer got an estimated load until the core was
+       drawn.
+     - doc/coldstart.md; div8 bench divides 1.72 GHz at ss_cold (2.3 GHz the fastest).
+   * - F-1
+     - The plan's tail of 46 fingers is a 46:1 mirror (920 uA), and its headroom at ss_cold is 13 mV at
+       balance and negative at the triangle's low peak.
+     - risks
+     - 46 fingers of 2/1 now carry 460 uA (the diode is 2/1), and the level shift gives the tail 0.2 V at
+       ss_cold (R-2).
+     - Comparator bench at ss_cold (schematic).
+   * - F-2
+     - The plan's duty equation puts ff_hot at 40.7 to 43.6%, below 44%.
+     - blocks
+     - The direct path became six standard-Vt inverters with no RC stage, sized so that the comparator
+       minus direct delay holds 44 to 56 ps over the corners.
+     - Doubler: duty 46.9 to 51.2% (schematic).
+   * - F-3
+     - The splitter's load on i2 gave a rise-fall imbalance of 24 / 51 / 15 ps, nothing cancelling it.
+     - risks
+     - i2 from the symmetric cell with a fifth pfet finger trims the comparator's constant error; the direct
+       path ends in the same kind of splitter.
+     - Doubler fin suppression above; comparator bench rise minus fall above.
+   * - F-4
+     - An RC stage in the direct path gives its first inverter a slow edge: 14 ps of dw swing.
+     - risks
+     - The RC stage was left out. A later try with an RC into a symmetric-cell pair gave dw of 22 to 44 ps
+       (scratch paths bench), so the passives crossings stay listed (doc/crossings.md).
+     - Crossings ss_rc_low and ff_rc_high (doc/crossings.md).
+   * - F-5
+     - The splitters' true and complement sides are not equal: dw +8 to -10 ps over TG sizes.
+     - risks
+     - Both splitter outputs now come from equal inverters, and the two splitters are copies, so their
+       residues cancel in the XOR.
+     - Doubler fin suppression above.
+   * - F-6
+     - Mismatch: sigma(dw) about 5.1 ps with the plan's 4-unit lvt decision stage and 2-unit i2.
+     - blocks
+     - Decision stage and i2 from the symmetric cell, mostly L = 0.35 um devices of larger area.
+     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic).
+   * - F-7
+     - At ss_cold the decision stage's bias settles with 25 to 30 ns; an 80 ns bench is not settled.
+     - risks
+     - Rf Cac 40 ns, Rb Cx 20 ns, the extractor's window from 40 ns (design notes 20).
+     - Doubler deck at ss_cold run 80, 160 and 300 ns (design notes 20); ``make coldstart``.
+   * - F-8
+     - The comparator differs from the specification's description (a pair with a PMOS mirror load and an
+       output inverter).
+     - minor
+     - The pair, the pfet mirror and the output (decision) inverter are kept. RL, the AC coupling, the level
+       shift, i2 and the splitters are added for the reasons above.
+     - This table.

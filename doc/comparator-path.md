@@ -81,3 +81,21 @@ the corners at most 30 ps; dw at most 13 ps at every corner (fin suppression >= 
 sigma(dw) <= 2 ps over the mismatch run at tt (comparator residue 1.2 ps, squarer 1.2 ps, paths and XOR
 0.8 ps); supply power <= 7 mW at tt; every self-biased stage's loop phase margin >= 60 deg and start-up
 < 1 us.
+
+## As built
+
+The plan above was built with these changes, each for a measured reason given beside the devices in
+cells/insdbl_comparator.spice and cells/insdbl_xor.spice and in doc/design-notes.md (notes 15 to 22):
+
+- Tail: a 46:1 mirror of 2/1 devices (0.86 / 0.82 / 0.87 mA at tt / ss_cold / ff_hot), not 460 uA. The
+  triangle reaches the pair through Cx onto vb = 0.65 VDD, with ref taken from that shifted node through
+  R2 C2, so the tail keeps about 0.2 V at ss_cold; the pair is 24/0.35 in 8 fingers.
+- Coupling into the decision stage: Cac 0.8 pF, Rf Cac = 40 ns (not 150 kohm), so the bias settles inside
+  the 80 ns bench at ss_cold (note 20).
+- Decision stage and i2: units of the symmetric cell of the input stage (scripts/sym_table.py), not the lvt
+  mix of item 3.
+- Direct path: six equal standard-Vt inverters with no RC stage; the RC stage of item 5 gave a slow edge
+  (F-4) and the lvt mix did not follow the comparator over the corners (note 18).
+- Splitters: their output inverters N 3 / P 7.5, first inverters' pfets 5 um (note 27).
+
+Figures of the built circuit are in README.md and doc/design_review.rst, each with its run.

@@ -218,3 +218,44 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
 ## 26. `make coldstart` ran at the wrong frequency
 - Cause: `--at vin_pp=0.3,fin=6.6e8` is read as a vin_pp sweep over "0.3" and "fin=6.6e8".
 - Fix: one `--at` for each parameter; the target runs both benches side by side.
+
+## 27. The extracted core loses fin suppression at ss_cold and 0.3 Vpp
+- Seen: doubler bench on the extracted core (tt / ss_cold / ff_hot, 0.3 and 1.2 Vpp, 0.54 and 0.66 GHz): fin
+  suppression 27.7 to 33.1 / 19.3 to 26.4 / 34.7 to 38.8 dB, against 27.6 to 47.9 dB on the schematic with
+  its estimated wire loads. At ss_cold, 0.3 Vpp, 0.66 GHz the six direct-path inverters add 23 ps of duty
+  error (the last one drives the splitter, a heavier load than the others'), and the splitter on cmp and
+  the one on dd part by 12 ps (one drives the XOR's gates, the other its data).
+- Tried, each on the extracted core at the three corners: pfet_01v8_lvt in both splitters (worse everywhere,
+  12.2 to 22.1 dB at ss_cold, 20.7 to 23.7 dB at tt); the splitters' output inverters from N 2/P 5 to
+  N 3/P 7.5 and the first inverters' pfets from 4 to 5 um (19.0 / 20.7 dB at 0.3 Vpp, 27.4 / 28.8 dB at
+  1.2 Vpp at ss_cold; kept); a direct path tapered by 1.16 a stage (18.1 to 25 dB at ss_cold, and the duty
+  moved to 55 to 67%).
+- Open: ss_cold at 0.3 Vpp stays under 25 dB (signoff/pending). The next step is a direct path whose last
+  stage and the comparator's i2 see the same load and input slope, or a duty-correcting loop on cmp.
+
+## 28. The extracted core is slow to simulate
+- Seen: one self-test run (scenario 0, tt, 0.66 GHz) took 9.2 CPU-minutes on the extracted core against
+  4.1 on the schematic; the doubler bench 2.5 to 3 minutes against about 1.
+- Cause: Magic extracts each finger as a device (255 FETs against 80 schematic instances) and 277 wiring
+  capacitors.
+- Fix (partial): KLU in the transient decks, a third faster with the same figures (doubler, tt, 0.66 GHz:
+  52.521% and 31.42 dB with either solver). The start-up bench runs the self-biased stages and their loads
+  alone (20 s a run), as the architecture's bench list has it.
+
+## 29. The self-test failed a working macro at ss_cold
+- Seen: self-test bench at ss_cold (signoff run of commit f168ae8, schematic): done never came for a working
+  macro at 0.66 GHz and 0.3 Vpp. On the extracted core (scratch runs of 2026-12-24): no input-prescaler edge
+  at 0.3 Vpp at either frequency, and counts of 5 and 3 at 1.2 Vpp.
+- Cause, two of them. The bench started from the operating point 10 ns before test_en, so the window counted
+  while the core was still starting (up to 0.26 us at ss_cold, startup bench), and its .nodeset named a node
+  of the squarer that the extracted core does not have. And at ss_cold the Schmitt trigger's standard-Vt
+  stacks sit near threshold: its hysteresis opened to +0.26/-0.39 V against the input stage's +-0.36 V into
+  the drawn core at 0.66 GHz, and sb, with 11 fF of wiring, rose only to 0.7 V before the input turned.
+- Tried: the lower feedback device from 0.84/0.15 to 0.42/0.3 (thresholds +0.26/-0.27 V at ss_cold; sb still
+  short of the tap's threshold); wider standard-Vt pfet stacks (2 to 6 um; toggles at 0.54 GHz only).
+- Fix: the bench starts where the doubler bench does, from the settled slow nodes (a tester raises test_en
+  on a running macro; the datasheet asks for 1 us of LO first), and sets the Schmitt's state on the core's
+  port sq_tap. The Schmitt's stacks are lvt (N 2/0.15, P 4/0.35), feedback N 1.3 and P 1.68, and the tap
+  inverter N 0.5 / P 1: thresholds +0.16/-0.11, +0.21/-0.11 and +0.09/-0.15 V at tt / ss_cold / ff_hot (DC
+  sweep, schematic); on the extracted core at ss_cold, 0.3 Vpp, 0.66 GHz sb swings rail to rail and the tap
+  toggles in 50 of the first 52 periods, all but the first two (scratch run, feedback N 1.2).
