@@ -11,7 +11,8 @@ insdbl jitter: additive jitter, a .noise estimate at the deciding nodes
 *          noise at bufo holds the stage's own and all before it.
 *   cmp:   the comparator, decided at its AC-coupled gate cg: every noise
 *          source from the integrator's driver to the decision inverter,
-*          over the slope at cg.
+*          over the slope at cg. Its nodes carry the drawn core's extracted
+*          names (xcmp_cg and so on), so the bench runs on the extracted core.
 * Operating points: for inbuf, each self-biased stage at its trip with the
 * sine off. For cmp, the pair held balanced as at each crossing (tri at
 * VDD/2 by a DC source behind a 1 GH inductor, open to the noise above a few
@@ -50,7 +51,7 @@ vbh bufh 0 0
 lbh bufh bufh2 1g
 rbh bufh2 xtop.bufo 1g
 * AC reference for the comparator's .noise (no DC)
-ico 0 xtop.xcore.xcmp.co dc 0 ac 1
+ico 0 xtop.xcore.xcmp_co dc 0 ac 1
 
 .ic v(xtop.xin.g)={vdd/2} v(xtop.bufo)={vdd/2} v(xtop.xcore.tri)={vdd/2}
 .control
@@ -62,8 +63,8 @@ echo "vm_inbuf_v = $&vm_inbuf_v"
 alter rhold 1m
 alter rbh 1m
 op
-let vm_cg_v = v(xtop.xcore.xcmp.cg)
-let dref = v(xtop.xcore.xcmp.g2) - v(xtop.xcore.xcmp.ref)
+let vm_cg_v = v(xtop.xcore.xcmp_cg)
+let dref = v(xtop.xcore.xcmp_g2) - v(xtop.xcore.xcmp_ref)
 let ok = (abs(dref) le 0.01)*(v(xtop.bufo) lt 0.1)
 set hold_ok = "$&ok"
 if ok eq 0
@@ -75,11 +76,11 @@ alter rhold 1g
 alter rbh 1g
 tran 1p 40n 0 4p
 let d_in = deriv(v(xtop.bufo))
-let d_cg = deriv(v(xtop.xcore.xcmp.cg))
+let d_cg = deriv(v(xtop.xcore.xcmp_cg))
 meas tran s_in_r find d_in when v(xtop.bufo)=$&op1.vm_inbuf_v rise=last
 meas tran s_in_f find d_in when v(xtop.bufo)=$&op1.vm_inbuf_v fall=last
-meas tran s_cg_r find d_cg when v(xtop.xcore.xcmp.cg)=$&op2.vm_cg_v rise=last
-meas tran s_cg_f find d_cg when v(xtop.xcore.xcmp.cg)=$&op2.vm_cg_v fall=last
+meas tran s_cg_r find d_cg when v(xtop.xcore.xcmp_cg)=$&op2.vm_cg_v rise=last
+meas tran s_cg_f find d_cg when v(xtop.xcore.xcmp_cg)=$&op2.vm_cg_v fall=last
 let slope_inbuf_mv_ps = 1e-9*min(abs(s_in_r), abs(s_in_f))
 let slope_cg_mv_ps = 1e-9*min(abs(s_cg_r), abs(s_cg_f))
 echo "slope_inbuf_mv_ps = $&slope_inbuf_mv_ps"
@@ -96,7 +97,7 @@ set n_in = "$&noise_inbuf_mv"
 set n_rf = "$&rf_noise_uv"
 alter rhold 1m
 alter rbh 1m
-noise v(xtop.xcore.xcmp.cg) ico dec 20 1meg 10g
+noise v(xtop.xcore.xcmp_cg) ico dec 20 1meg 10g
 let noise_cmp_mv = 1e3*onoise_total
 echo "noise_cmp_mv = $&noise_cmp_mv"
 set n_cmp = "$&noise_cmp_mv"

@@ -6,8 +6,11 @@ insdbl loop: phase margin of each self-biased stage's loop through its Rf
 * The loops:
 *   inbuf:  inverter xtop.xin.g -> xtop.bufo, Rf from bufo back to g; g also
 *           sees Cc and the 50 ohm source.
-*   cmpinv: the comparator's output inverter xtop.xcore.xcmp.cg -> .co, Rfo
-*           from co back to cg; cg also sees Cac to the pair's drain d2.
+*   cmpinv: the comparator's output inverter xtop.xcore.xcmp_cg -> xcmp_co,
+*           Rf from co back to cg; cg also sees Cac to the pair's drain d2.
+*           The names are the drawn core's extracted nets (its labels join
+*           instance and net with _), so the bench runs on the extracted core
+*           only; the schematic's nodes are xcmp.cg and so on.
 * A loop can't be cut inside a cell, so each is measured closed, by two
 * injections (g = the inverter's input, out = its output):
 *   A(jw)    = v(out)/v(g) with the drive at the stage's input (rf_in through
@@ -66,14 +69,14 @@ ltri trih xtop.xcore.tri 1g
 * AC current injections (no DC): at the input stage's output, at the pair's
 * drain d2 (the comparator stage's drive), at the output inverter's output.
 iout 0 xtop.bufo dc 0 ac 0
-id2 0 xtop.xcore.xcmp.d2 dc 0 ac 0
-ico 0 xtop.xcore.xcmp.co dc 0 ac 0
+id2 0 xtop.xcore.xcmp_d2 dc 0 ac 0
+ico 0 xtop.xcore.xcmp_co dc 0 ac 0
 
-.save v(xtop.xin.g) v(xtop.bufo) v(xtop.xcore.xcmp.cg) v(xtop.xcore.xcmp.co) v(xtop.xcore.xcmp.ref) v(xtop.xcore.xcmp.g2) v(vdd)
+.save v(xtop.xin.g) v(xtop.bufo) v(xtop.xcore.xcmp_cg) v(xtop.xcore.xcmp_co) v(xtop.xcore.xcmp_ref) v(xtop.xcore.xcmp_g2) v(vdd)
 .control
 set units=degrees
 op
-let vref = v(xtop.xcore.xcmp.g2) - v(xtop.xcore.xcmp.ref)
+let vref = v(xtop.xcore.xcmp_g2) - v(xtop.xcore.xcmp_ref)
 let ok0 = abs(vref) le 0.01
 if ok0 eq 0
   echo "loop: error: g2 - ref = $&vref V: the pair is not balanced"
@@ -94,19 +97,19 @@ end
 alter @iout[acmag]=0
 alter @id2[acmag]=1
 ac dec 50 1k 100g
-let acm = v(xtop.xcore.xcmp.co)/v(xtop.xcore.xcmp.cg)
-let ok3 = vecmax(mag(v(xtop.xcore.xcmp.cg))) gt 1e-6
+let acm = v(xtop.xcore.xcmp_co)/v(xtop.xcore.xcmp_cg)
+let ok3 = vecmax(mag(v(xtop.xcore.xcmp_cg))) gt 1e-6
 if ok3 eq 0
-  echo "loop: error: the current into xtop.xcore.xcmp.d2 does not reach cg"
+  echo "loop: error: the current into xtop.xcore.xcmp_d2 does not reach cg"
 end
 * 4: a current into co, d2's current off -> beta of cmpinv
 alter @id2[acmag]=0
 alter @ico[acmag]=1
 ac dec 50 1k 100g
-let bcm = v(xtop.xcore.xcmp.cg)/v(xtop.xcore.xcmp.co)
-let ok4 = vecmax(mag(v(xtop.xcore.xcmp.cg))) gt 1e-6
+let bcm = v(xtop.xcore.xcmp_cg)/v(xtop.xcore.xcmp_co)
+let ok4 = vecmax(mag(v(xtop.xcore.xcmp_cg))) gt 1e-6
 if ok4 eq 0
-  echo "loop: error: the current into xtop.xcore.xcmp.co does not reach cg"
+  echo "loop: error: the current into xtop.xcore.xcmp_co does not reach cg"
 end
 let tin = -ac1.ain*ac2.bin
 let tcm = -ac3.acm*bcm

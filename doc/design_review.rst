@@ -4,11 +4,12 @@ insdbl design review table
 Each finding of the design reviews, with its failing case, its severity, the fix or the reason for none, and
 the test or run that covers it with that run's figure. DR-1 to DR-7 come from the review of the first plan,
 case 1 from the second review of that plan, R-1 to R-7 from the review of the first whole circuit, and F-1 to
-F-8 from the review of the second comparator path (doc/comparator-path.md). Figures say schematic (transistor
-level with estimated wire loads) or extracted (the drawn core's extracted netlist), and name their run:
-"doubler" is ``signoff sim signoff/insdbl.toml doubler --corner tt,ss_cold,ff_hot --samples 0``, "mismatch"
-the same bench at tt with ``--samples 30``, and the other benches likewise by name, on the commit that carries
-this table unless a row says otherwise.
+F-8 from the review of the second comparator path (doc/comparator-path.md). Figures say schematic or extracted
+and name their run. Schematic figures come from runs on the cells of commit d9be549 (transistor level with
+estimated wire loads, before the core was drawn) unless a row says otherwise: "doubler" is ``signoff sim
+signoff/insdbl.toml doubler --corner tt,ss_cold,ff_hot --samples 0``, "mismatch" the same bench at tt with
+``--samples 30``, and the other benches likewise by name. Extracted figures come from ``signoff run`` of the
+commit that carries this table, with the drawn core's extracted netlist in every deck that holds the core.
 
 Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
 
@@ -69,14 +70,17 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - risks
      - The doubler bench runs 80 ns from .ic on the slow nodes and measures from 40 ns; the decision stage's
        and the level shift's time constants were shortened so that 40 ns suffices (design notes 20).
-     - ``make coldstart`` (doc/coldstart.md): the cold start beside the doubler bench at 0.3 Vpp, 0.66 GHz at
-       each corner. CI prints its wall time.
+     - ``make coldstart`` runs the cold start beside the doubler bench at 0.3 Vpp, 0.66 GHz at each corner
+       and records doc/coldstart.md; it has not been run on the drawn core yet (signoff/pending, coldstart).
+       CI prints its wall time, over its 30 minute aim (signoff/pending, ci_time).
    * - Case 1
      - A dead input's amplified noise could clock the input prescaler and pass the self-test.
      - blocks
      - The input prescaler is clocked through a Schmitt trigger; the self-test bench injects a 10 mVpp leak and
        seeded noise with no LO. The output prescaler still toggles on the leak, which the core doubles
-       (design notes 25); the verdict stays right because the window never opens.
+       (design notes 25); the verdict stays right because the window never opens. The Schmitt's stacks
+       are lvt, so that its thresholds stay between a dead input's leak and the smallest signal at every
+       corner: +0.16/-0.11, +0.21/-0.11 and +0.09/-0.15 V at tt / ss_cold / ff_hot (design notes 29).
      - Rows dead_input_still (0 input-prescaler edges) and selftest_verdict; the project row
        dead_input_out_still lists the output prescaler's edges as a miss.
    * - R-1
@@ -92,7 +96,8 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - The triangle is AC-coupled onto vb = 0.65 VDD, with ref taken from the shifted node through R2 C2;
        tail mirror at L = 1 um (design notes 16).
      - Comparator at ss_cold: tail at 0.20 to 0.25 V (scratch run, schematic); d2's own alternate error
-       from 21 to under 1 ps at ss_cold.
+       from 21 to under 1 ps at ss_cold. At balance the tail's Vds is 0.224 V against its Vdsat of 0.198 V,
+       26 mV of margin against the plan's 50 (listed as tail_headroom in signoff/pending).
    * - R-3
      - The XOR passes a direct edge through one inverter on one pulse and two on the next: 10.4 ps.
      - blocks
@@ -121,16 +126,18 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - The cold start was run at 0.6 GHz and compared with nothing; wire loads were missing.
      - minor
      - ``make coldstart`` runs both benches at 0.3 Vpp and 0.66 GHz at each corner and records them; every
-       routed net of div8, the XOR, the comparator and the squarer got an estimated load until the core was
-       drawn.
-     - doc/coldstart.md; div8 bench divides 1.72 GHz at ss_cold (2.3 GHz the fastest).
+       routed net of div8, the XOR, the comparator and the squarer got an estimated load. The core's nets
+       now take theirs from the drawn core's extraction; div8 keeps its estimates.
+     - ``make coldstart`` (not yet run on the drawn core); div8 bench divides 1.72 GHz at ss_cold (2.3 GHz
+       the fastest).
    * - F-1
      - The plan's tail of 46 fingers is a 46:1 mirror (920 uA), and its headroom at ss_cold is 13 mV at
        balance and negative at the triangle's low peak.
      - risks
-     - 46 fingers of 2/1 now carry 460 uA (the diode is 2/1), and the level shift gives the tail 0.2 V at
-       ss_cold (R-2).
-     - Comparator bench at ss_cold (schematic).
+     - None to the ratio: the 46:1 mirror of 2/1 devices is kept and carries 0.86 / 0.82 / 0.87 mA at tt /
+       ss_cold / ff_hot (scratch operating point, schematic), spent on speed within the power row. The level
+       shift gives the tail its headroom (R-2).
+     - Row power (see DR-6); tail headroom under R-2.
    * - F-2
      - The plan's duty equation puts ff_hot at 40.7 to 43.6%, below 44%.
      - blocks

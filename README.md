@@ -5,16 +5,16 @@ insdbl is an analog hard macro for the synthesizer of a sub-GHz/L-band transceiv
 the mixer's LO buffer (50 fF), on SKY130 at 1.62 to 1.98 V and -40 to 85 C. It uses the time-delay
 technique: the squared input drives a passive RC integrator, a comparator fires where the triangle
 crosses its own mean (a quarter period later), and a transmission-gate XOR of the comparator with a
-matched direct path gives two pulses per input period. Its key figure is the output duty cycle, which
-sets the fourth-harmonic spur. A self-test for a production tester (slow pins, 20 MHz tester clock)
-checks that the macro doubles.
+direct path of equal-kind inverters gives two pulses per input period. Its key figure is the output duty
+cycle, which sets the fourth-harmonic spur. A self-test for a production tester (slow pins, 20 MHz tester
+clock) checks that the macro doubles.
 
 ```
-          Cc                            insdbl_core
- rf_in --||--> inbuf --> squarer --+-- sq_int --R1--+-- tri --> comparator (ref = tri through R2 C2) -- cmp --+
- (50 ohm)      (self-    |         |               C1            (lvt pair, mirror || RL, Cac,              XOR --> lo_out
-               biased)   |         +-- sq_dir --> delay line + copies of the comparator's inverters -- dir --+     (50 fF)
-                         +-- Schmitt --> sq_tap
+          Cc                            insdbl_core (drawn)
+ rf_in --||--> inbuf --> squarer --+-- sq_int --R1--+-- tri --Cx--> g2 --+--------------------> lvt pair --> d2 --Cac--> decision --> i2 -- cmp --> splitter --+
+ (50 ohm)      (self-    |         |               C1     (onto 0.65 VDD)  +-- R2 C2 --> ref --> (pfet mirror, RL, tail from ibias)     stage (self-biased)            |
+               biased)   |         +-- sq_dir --> six standard-Vt inverters -- dd --> splitter -----------------------------------------------------------> TG XOR --> lo_out
+                         +-- Schmitt --> sq_tap                                                                                                                  (50 fF)
  ibias (20 uA) --> comparator tail
  test_en --+--> div8 (en) <-- sq_tap --> clk_in8 --+
            +--> div8 (en) <-- lo_out --> clk_out8 -+--> selftest (rtl/selftest.sv) --> done, fail, count[3:0]
@@ -23,61 +23,92 @@ checks that the macro doubles.
 
 ## Results
 
-Schematic figures (transistor level with estimated wire loads), from `signoff run signoff/insdbl.toml`
-(`make test`) on this commit, 2026-12-23; the core is not drawn yet, so no figure is extracted. Each row
-holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; the range is over those four input extremes.
+Figures from `signoff run` (`make test`) on the whole macro with the drawn core extracted (wiring
+capacitance; the input stage and the prescalers schematic), 2026-12-24, commit 5621a51, except the loop and
+jitter rows, which are from `signoff sim signoff/insdbl.toml loop jitter --corner tt` of the same day on
+the extracted core. Each row holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; a range is over those four
+input extremes.
 
-| row | limit | tt | ss_cold | ff_hot | tag, run |
-|---|---|---|---|---|---|
-| output rising edges per input period | 1.99 to 2.01 | 2 | 2 at 0.54 GHz; 1.03 to 1.10 at 0.66 GHz (misses) | 2 | schematic, doubler |
-| output duty cycle | 44 to 56% | 49.1 to 51.9% | 66.0 to 85.1% (misses) | 44.9 to 47.5% | schematic, doubler |
-| input-frequency suppression | >= 25 dB | 30.9 to 42.6 dB | -0.6 to 30.8 dB (misses) | 26.5 to 30.6 dB | schematic, doubler |
-| mismatch, mean - 3 sigma, 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 22.6 dB | | | schematic, doubler |
-| supply power, 0.6 GHz, test idle | <= 9 mW | 3.0 to 3.2 mW | | | schematic, doubler |
-| self-test verdicts wrong (pass, dead input, stuck output) | 0 | 0 | 1 at 0.66 GHz, working macro (misses) | 0 | schematic with logic, selftest |
-| self-test done, tester cycles | <= 8 | 4 to 7 | 4 to 7 | 4 to 7 | schematic with logic, selftest |
-| dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 | schematic with logic, selftest |
-| stopped clock: prescaler output moves (project row) | 0 | 0 | 0 | 0 | schematic, div8 |
-| loop phase margin, worst stage | >= 60 deg | 95.4 deg | 91.7 deg | 97.0 deg | schematic, loop |
-| start-up, worst stage to 10 mV | <= 1000 ns | 220.5 ns | 266.8 ns | 172.4 ns | schematic, startup |
-| additive jitter (stretch) | <= 1 ps | 1.33 ps (misses) | 1.43 ps | 1.30 ps | schematic .noise estimate, jitter |
-| fourth harmonic below doubled tone | (no row) | 25.8 to 37.0 dB | | | schematic, doubler |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| output rising edges per input period | 1.99 to 2.01 | 2 | 2 | 2 |
+| output duty cycle | 44 to 56% | 49.7 to 52.5% | 47.6 to 49.3% | 48.3 to 51.4% |
+| input-frequency suppression | >= 25 dB | 27.4 to 34.1 dB | 17.7 to 26.5 dB (misses at 0.3 Vpp) | 33.6 to 45.4 dB |
+| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.8 dB (mean 32.6, least 26.4) | | |
+| supply power, 0.6 GHz, test idle | <= 9 mW | 5.2 to 5.6 mW | | |
+| self-test verdicts wrong (working, dead input, output stuck low or high) | 0 | 0 | 0 | 0 |
+| self-test done, tester cycles | <= 8 | 4 to 8 | 4 to 8 | 4 to 8 |
+| dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 |
+| dead input: output-prescaler edges (project row) | 0 | 33 to 45 (misses) | 8 to 15 (misses) | 25 to 48 (misses) |
+| start-up, worst self-biased stage to 10 mV | <= 1000 ns | 141 to 211 ns | 166 to 256 ns | 116 to 167 ns |
+| loop phase margin, worst stage | >= 60 deg | 83.6 deg | | |
+| additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | | |
+| fourth harmonic below the doubled tone | (no row) | 23.2 to 36.7 dB | 22.2 to 26.9 dB | 25.2 to 28.8 dB |
+
+The start-up row simulates the self-biased stages as schematic blocks with their loads (benches/startup.sp).
+The self-test's dead input leaves the input prescaler still, so its verdict is right, but the core turns the
+10 mVpp leak into a square and the output prescaler toggles (signoff/pending).
 
 What is not met or not built yet is listed, with its figure and reason, in signoff/pending, which the
-test command prints. doc/review.md holds the design-review table, doc/design-notes.md the design
-failures met and their fixes.
+test command prints. doc/design_review.rst holds the design-review table, doc/design-notes.md the design
+failures met and their fixes, doc/crossings.md the corner crossings run outside CI, and
+doc/comparator-path.md the plan of the comparator path and direct path with what was built.
+
+## The drawn core
+
+layout/insdbl_core.py draws the squarer, integrator, comparator and XOR with gdstk (its resistors and MIM
+capacitors from Magic's kit procedures) into build/gds/insdbl_core.gds; `make layout` runs it. The input
+stage and the two prescalers stay schematic. The core's area is AREA um2 (sign-off figure
+insdbl_core.area_um2).
+
+![The drawn core](doc/insdbl_core_layout.png)
+
+The picture comes from `$PYTHON_EXE layout/plot.py build/gds/insdbl_core.gds doc/insdbl_core_layout.png`.
 
 ## Set up and run
 
-On a fresh machine of this project's kind (ngspice, Icarus Verilog, the SKY130 kit under $PDK_ROOT and
-`signoff` installed), from a clone:
+On a fresh machine of this project's kind (ngspice, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit
+under $PDK_ROOT and `signoff` installed), from a clone:
 
 ```
 make doubler    # the main job: the whole doubler at the typical corner, its figures printed
-make test       # the tests: harmonic-extractor tests, then `signoff run` on signoff/*.toml, then signoff/pending
+make test       # the tests: harmonic-extractor tests, the drawn core, `signoff run` on signoff/*.toml, signoff/pending
 ```
 
-Both set up what they need first (a Python venv under build/ with numpy and pytest from PyPI, and the
-self-test logic compiled for Icarus). `.ci/run` calls `make test`.
+Both set up what they need first (a Python venv under build/ with numpy, pytest and gdstk from PyPI, the
+self-test logic compiled for Icarus, and the drawn core). `.ci/run` calls `make test`.
+
+Other targets: `make timeout` (the self-test's timeout edge at nine phases of test_en in Icarus), `make
+coldstart` (the cold start beside the doubler bench at each corner, recorded in doc/coldstart.md; about an
+hour on two cores, outside CI), `make blocks` (block benches at the three corners) and `make tables` (the
+sizing tables from ngspice sweeps).
 
 ## Sign-off
 
-The project needs `signoff`, the installed sign-off command: `make test` runs `signoff run
-signoff/insdbl.toml`, which simulates every bench at tt, ss_cold and ff_hot (and 30 fixed-seed mismatch
-samples) and holds each figure to the locked rows in signoff/insdbl.limits.toml. Only its last line
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
+The project needs `signoff`, the installed sign-off command. `make test` runs `signoff run` on
+signoff/insdbl.toml (the whole macro, with the drawn core's extracted netlist in every deck that holds it)
+and on signoff/insdbl_core.toml (the drawn core: Magic and KLayout DRC, netgen LVS, the extracted core's duty
+row, and a planted layout fault). Each simulates its benches at tt, ss_cold and ff_hot (and 30 fixed-seed
+mismatch samples for the mismatch row) and holds each figure to the locked rows in signoff/*.limits.toml.
+Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
+signoff/pending.
+
+CI_TIME
 
 ## Files
 
 - cells/ — one block a file, hand-written SPICE subcircuits with the reason for each size beside it:
   insdbl_inbuf, insdbl_squarer, insdbl_integrator, insdbl_comparator, insdbl_xor, insdbl_div8; the levels
   insdbl_core and insdbl_top that the decks include.
-- benches/ — plain ngspice decks: doubler, selftest, loop, startup, jitter, coldstart; block benches
-  comparator, squarer, div8.
-- rtl/selftest.sv — the self-test logic (first cut).
-- scripts/ — harmonics.py (the harmonic extractor the doubler bench runs), the sizing-table builders
-  (gmid_table.py, inv_table.py, centred_table.py, on kit.py) and their tables in scripts/tables/ (generated,
-  each saying by which script).
-- tests/ — pytest known-answer tests; tests/cases/ holds the project's own test inputs.
-- signoff/ — insdbl.toml, the locked insdbl.limits.toml, and pending.
-- doc/ — review.md, design-notes.md.
+- layout/ — insdbl_core.py (the drawn core) and plot.py (its picture).
+- benches/ — plain ngspice decks: doubler, core, selftest, loop, startup, jitter, coldstart; block benches
+  comparator, squarer, paths (run with `--schematic`: it probes the core's inner nodes), div8; crossings.toml
+  (the corner crossings, outside CI).
+- rtl/selftest.sv — the self-test logic.
+- scripts/ — harmonics.py (the harmonic extractor), settle.py (the start-up measure), coldstart_compare.py,
+  the sizing-table builders (gmid_table.py, inv_table.py, centred_table.py, sym_table.py, on kit.py) and
+  their tables in scripts/tables/ (generated, each saying by which script).
+- tests/ — pytest known-answer tests, tests/cases/ (the project's own test inputs), tests/faults/ (planted
+  faults as patches), selftest_timeout_tb.sv.
+- signoff/ — insdbl.toml and insdbl_core.toml, the locked limits files, and pending.
+- doc/ — design_review.rst, design-notes.md, comparator-path.md, crossings.md, the layout picture.
