@@ -707,6 +707,19 @@ def channel_block(canvas, name, devices, nrow, prow, order, x0, y0, height=None,
 # Passive placement
 
 
+def placed_box(b, x, y, rotation, mirror=False):
+    """Box B of a cell placed at (x, y), flipped left to right if MIRROR, then turned by ROTATION degrees."""
+    points = []
+    for px, py in ((b[0], b[1]), (b[2], b[3])):
+        if mirror:
+            px = -px
+        for _ in range(round(rotation / 90) % 4):
+            px, py = -py, px
+        points.append((x + px, y + py))
+    (ax, ay), (bx, by) = points
+    return (snap(min(ax, bx)), snap(min(ay, by)), snap(max(ax, bx)), snap(max(ay, by)))
+
+
 class Passive:
     """A Magic-drawn resistor or capacitor placed in the canvas, with its terminals' metal where it lands.
 
@@ -726,15 +739,7 @@ class Passive:
             shapes.setdefault((polygon.layer, polygon.datatype), []).append((ax, ay, bx, by))
 
         def moved(b):
-            points = []
-            for px, py in ((b[0], b[1]), (b[2], b[3])):
-                if mirror:
-                    px = -px
-                for _ in range(round(rotation / 90) % 4):
-                    px, py = -py, px
-                points.append((x + px, y + py))
-            (ax, ay), (bx, by) = points
-            return (snap(min(ax, bx)), snap(min(ay, by)), snap(max(ax, bx)), snap(max(ay, by)))
+            return placed_box(b, x, y, rotation, mirror)
 
         (cx0, cy0), (cx1, cy1) = cell.bounding_box()
         self.bbox = moved((cx0, cy0, cx1, cy1))
@@ -773,16 +778,9 @@ class ResArray:
         cell = cells[key]
         canvas.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=math.radians(rotation)))
         devices, _ = block_devices(block)
-        turns = round(rotation / 90) % 4
 
         def moved(b):
-            points = []
-            for px, py in ((b[0], b[1]), (b[2], b[3])):
-                for _ in range(turns):
-                    px, py = -py, px
-                points.append((x + px, y + py))
-            (ax, ay), (bx, by) = points
-            return (snap(min(ax, bx)), snap(min(ay, by)), snap(max(ax, bx)), snap(max(ay, by)))
+            return placed_box(b, x, y, rotation)
 
         (cx0, cy0), (cx1, cy1) = cell.bounding_box()
         self.bbox = moved((cx0, cy0, cx1, cy1))
