@@ -55,6 +55,7 @@ test: setup
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending (what is not met or not built yet)"; cat signoff/pending; \
+	echo "== simulation time by bench (ngspice, one core a run)"; python3 scripts/ci_times.py build/signoff --configs $(notdir $(basename $(CONFIGS))) || status=1; \
 	echo "== CI wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
