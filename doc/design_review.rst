@@ -30,20 +30,23 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
        the plan asked for was not reached (280 / 368 / 234 ps at tt / ss_cold / ff_hot, comparator bench,
        schematic); instead the direct path is built to follow that delay over the corners (F-2, R-1).
      - Paths bench: comparator minus direct path 52.6 to 56.4 / 44.0 to 47.2 / 46.1 to 50.2 ps at 0.54 to 0.66
-       GHz, a spread of 12 ps (schematic). Rows doubles and duty (see R-1).
+       GHz, a spread of 12 ps (schematic). Rows doubles and duty: 2 edges a period and duty 47.6 to 52.5%
+       at every corner and input (extracted).
    * - DR-2
      - The plain comparator's threshold drifts 45 to 90 mV over supply and its edges are unequal.
      - blocks
      - Cac removes the drain's mean and the self-biased decision stage trips at it, so offsets cancel while
        the pair is linear. The pair's tail no longer follows the triangle (R-2).
      - Comparator bench rise minus fall 2.3 / 1.3 / 9.3 ps (schematic); row fin_suppression 27.6 to 47.9 dB
-       over the three corners (doubler, schematic).
+       over the three corners (doubler, schematic), 27.4 to 45.4 dB at tt and ff_hot and 17.7 to 26.5 dB at
+       ss_cold (extracted; open at ss_cold and 0.3 Vpp, signoff/pending).
    * - DR-3
      - The mismatch row's dB statistic is skewed; sigma(dw) must stay near 2 ps.
      - blocks
      - sigma(dw) budget of 2 ps, no systematic error built in.
      - Row fin_suppression_mismatch 25.9 dB, mean minus three sigma of 30 samples at tt, 0.3 Vpp, 0.66 GHz
-       (mismatch, schematic). The harmonic extractor's known-answer tests state its floor.
+       (mismatch, schematic); 21.8 dB (mean 32.6, sigma 3.6, extracted). The harmonic extractor's
+       known-answer tests state its floor.
    * - DR-4
      - A large pair kicks the reference: both crossings early by about 33 ps.
      - risks
@@ -63,8 +66,8 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - Short squarer devices miss the mismatch share.
      - risks
      - Squarer and input stage in unit fingers of the symmetric cell, mostly L = 0.35 um.
-     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic); row power 4.6 to 5.0 mW at tt (doubler,
-       schematic).
+     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted); row power 4.6 to
+       5.0 mW at tt (doubler, schematic), 5.2 to 5.6 mW (extracted).
    * - DR-7
      - CI time, and a run measured too soon after a cold start.
      - risks
@@ -89,7 +92,8 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - The decision stage and i2 are built from the symmetric cell (51 uA a unit at ss_cold against 9 for the
        standard-Vt cell), and the direct path is six standard-Vt inverters whose delay scales as the
        comparator's does (design notes 15, 18).
-     - Doubler: ratio 2 and duty 46.9 to 51.2% at every corner and input (schematic); paths bench above.
+     - Doubler: ratio 2 and duty 46.9 to 51.2% at every corner and input (schematic), 47.6 to 52.5%
+       (extracted); paths bench above.
    * - R-2
      - The tail leaves saturation at ss_cold (Vds 74 mV against Vdsat 139 mV).
      - blocks
@@ -103,19 +107,23 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - blocks
      - Both XOR inputs are split into true and complement by identical equal-depth splitters, each output
        from an equal inverter (design notes 19).
-     - Doubler: fin suppression 27.6 to 47.9 dB at every corner and input (schematic).
+     - Doubler: fin suppression 27.6 to 47.9 dB at every corner and input (schematic); on the extracted
+       core 17.7 to 26.5 dB at ss_cold, under 25 dB at 0.3 Vpp (design notes 27, signoff/pending).
    * - R-4
      - The settling measure passes a bias that is still ramping (the Cc slip met startup at ss_cold).
      - blocks
      - scripts/settle.py fails a stage whose tail slope would carry it more than 10 mV over the run.
      - tests/test_settle.py (slow ramps fail, settling exponentials pass); the cc_decimal_slip fault fails the
-       startup row at every corner and input; startup 117 to 259 ns (schematic).
+       startup row at every corner and input; startup 117 to 259 ns (schematic, commit 33f452f), 116 to
+       256 ns (schematic blocks, signoff run of 5621a51).
    * - R-5
      - Only the output stuck low is tested, and the verdict ignores the count.
      - blocks
      - Scenario 3 (lo_out stuck high); the verdict checks the count (7 to 9 working, 0 for each fault); the
        dead input prints both prescalers' edges.
-     - Rows selftest_verdict, selftest_done, selftest_stuck_high_verdict, selftest_stuck_high_done.
+     - Rows selftest_verdict, selftest_done, selftest_stuck_high_verdict, selftest_stuck_high_done: no
+       wrong verdict and done within 4 to 8 tester cycles at every corner and input (extracted, with the
+       logic in Icarus).
    * - R-6
      - The timeout latches on the 7th tck edge, not after 8 cycles.
      - blocks
@@ -143,7 +151,7 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - blocks
      - The direct path became six standard-Vt inverters with no RC stage, sized so that the comparator
        minus direct delay holds 44 to 56 ps over the corners.
-     - Doubler: duty 46.9 to 51.2% (schematic).
+     - Doubler: duty 46.9 to 51.2% (schematic), 47.6 to 52.5% (extracted).
    * - F-3
      - The splitter's load on i2 gave a rise-fall imbalance of 24 / 51 / 15 ps, nothing cancelling it.
      - risks
@@ -166,11 +174,11 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - Mismatch: sigma(dw) about 5.1 ps with the plan's 4-unit lvt decision stage and 2-unit i2.
      - blocks
      - Decision stage and i2 from the symmetric cell, mostly L = 0.35 um devices of larger area.
-     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic).
+     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted).
    * - F-7
      - At ss_cold the decision stage's bias settles with 25 to 30 ns; an 80 ns bench is not settled.
      - risks
-     - Rf Cac 40 ns, Rb Cx 20 ns, the extractor's window from 40 ns (design notes 20).
+     - Rf Cac 40 ns, Rb Cx 20 ns, the extractor's window from 50 ns (design notes 20).
      - Doubler deck at ss_cold run 80, 160 and 300 ns (design notes 20); ``make coldstart``.
    * - F-8
      - The comparator differs from the specification's description (a pair with a PMOS mirror load and an

@@ -58,8 +58,9 @@ doc/comparator-path.md the plan of the comparator path and direct path with what
 
 layout/insdbl_core.py draws the squarer, integrator, comparator and XOR with gdstk (its resistors and MIM
 capacitors from Magic's kit procedures) into build/gds/insdbl_core.gds; `make layout` runs it. The input
-stage and the two prescalers stay schematic. The core's area is AREA um2 (sign-off figure
-insdbl_core.area_um2).
+stage and the two prescalers stay schematic. The core's area is 9421 um2, 0.0094 mm2 (sign-off
+figure insdbl_core.area_um2); the core of the 0.18 um doubler in "An L-Band CMOS Frequency Doubler using a
+Time-Delay Technique" (section II) took about 0.015 mm2.
 
 ![The drawn core](doc/insdbl_core_layout.png)
 
@@ -93,7 +94,11 @@ mismatch samples for the mismatch row) and holds each figure to the locked rows 
 Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 signoff/pending.
 
-CI_TIME
+CI prints the simulation time by bench (scripts/ci_times.py) and its wall time. On the clean-clone CI of
+commit 5621a51 (8 cores) the main configuration's spec check took 3939 s and the whole run 4906 s, its last
+20 minutes sharing the machine with other runs; the simulations took 609 core-minutes, 371 of them in the 39
+self-test runs and 138 in the 44 doubler runs on the extracted core. That is over the 30 minutes and 200
+CPU-minutes that CI aims at (signoff/pending, ci_time).
 
 ## Files
 

@@ -175,8 +175,9 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   error read -30, -10 and -9 ps.
 - Cause: the decision stage's bias settles through Rf Cac (95 ns then) with an effective time constant of
   25 to 30 ns at ss_cold, and the level shift's Rb Cx was 340 ns.
-- Fix: Rf Cac 40 ns, Rb Cx 20 ns, and the harmonic extractor's window from 40 ns. The cost is a decision
-  moved early by about 14 ps at tt, the same on both edges (a duty term, not an alternate error).
+- Fix: Rf Cac 40 ns, Rb Cx 20 ns, and the harmonic extractor's window from 40 ns (50 ns since the core was
+  drawn). The cost is a decision moved early by about 14 ps at tt, the same on both edges (a duty term, not
+  an alternate error).
 
 ## 21. A resistively loaded driver is faster than its capacitively loaded copy
 - Seen: squarer bench: sq_dir came 9 to 15 ps after sq_int with a 4/11 direct-path driver.
