@@ -43,7 +43,22 @@ def parse(text):
 
 
 def netlists(out):
-    """The netlist tags (schematic, extracted) of the doubler's rows in the run's values.csv."""
+    """What each cell ran as, from the run's netlists folder: signoff writes a schematic cell as
+    NAME.schematic.spice and an extracted one as NAME.spice. Falls back to the netlist tags of values.csv
+    (a row's tag says schematic as soon as one cell of its deck is)."""
+    try:
+        files = sorted(f for f in os.listdir(os.path.join(out, "netlists")) if f.endswith(".spice"))
+    except OSError:
+        files = []
+    if files:
+        extracted = [f[:-len(".spice")] for f in files if not f.endswith(".schematic.spice")]
+        schematic = [f[:-len(".schematic.spice")] for f in files if f.endswith(".schematic.spice")]
+        parts = []
+        if extracted:
+            parts.append("extracted " + ", ".join(extracted))
+        if schematic:
+            parts.append("schematic " + ", ".join(schematic))
+        return [" with ".join(parts)]
     path = os.path.join(out, "spec", "values.csv")
     try:
         with open(path, newline="") as stream:
