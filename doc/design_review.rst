@@ -73,9 +73,10 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - risks
      - The doubler bench runs 80 ns from .ic on the slow nodes and measures from 40 ns; the decision stage's
        and the level shift's time constants were shortened so that 40 ns suffices (design notes 20).
-     - ``make coldstart`` runs the cold start beside the doubler bench at 0.3 Vpp, 0.66 GHz at each corner
-       and records doc/coldstart.md; it has not been run on the drawn core yet (signoff/pending, coldstart).
-       CI prints its wall time, over its 30 minute aim (signoff/pending, ci_time).
+     - ``make coldstart`` (doc/coldstart.md, extracted core, 0.3 Vpp, 0.66 GHz): duty within 0.21 pp of the
+       doubler bench at every corner, fin suppression -3.7 / +4.4 / -0.1 dB off it at tt / ss_cold / ff_hot,
+       so the .ic does move that figure (design notes 30, signoff/pending). CI prints its simulation time by
+       bench and its wall time, over its 30 minute aim (signoff/pending, ci_time).
    * - Case 1
      - A dead input's amplified noise could clock the input prescaler and pass the self-test.
      - blocks
@@ -136,8 +137,7 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - ``make coldstart`` runs both benches at 0.3 Vpp and 0.66 GHz at each corner and records them; every
        routed net of div8, the XOR, the comparator and the squarer got an estimated load. The core's nets
        now take theirs from the drawn core's extraction; div8 keeps its estimates.
-     - ``make coldstart`` (not yet run on the drawn core); div8 bench divides 1.72 GHz at ss_cold (2.3 GHz
-       the fastest).
+     - doc/coldstart.md (see DR-7); div8 bench divides 1.72 GHz at ss_cold (2.3 GHz the fastest).
    * - F-1
      - The plan's tail of 46 fingers is a 46:1 mirror (920 uA), and its headroom at ss_cold is 13 mV at
        balance and negative at the triangle's low peak.
@@ -179,7 +179,7 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - At ss_cold the decision stage's bias settles with 25 to 30 ns; an 80 ns bench is not settled.
      - risks
      - Rf Cac 40 ns, Rb Cx 20 ns, the extractor's window from 50 ns (design notes 20).
-     - Doubler deck at ss_cold run 80, 160 and 300 ns (design notes 20); ``make coldstart``.
+     - Doubler deck at ss_cold run 80, 160 and 300 ns (design notes 20); doc/coldstart.md (see DR-7).
    * - F-8
      - The comparator differs from the specification's description (a pair with a PMOS mirror load and an
        output inverter).

@@ -46,6 +46,9 @@ input extremes.
 | fourth harmonic below the doubled tone | (no row) | 23.2 to 36.7 dB | 22.2 to 26.9 dB | 25.2 to 28.8 dB |
 
 The start-up row simulates the self-biased stages as schematic blocks with their loads (benches/startup.sp).
+The doubler bench runs 80 ns from an .ic on the slow nodes; against a 400 ns cold start (doc/coldstart.md,
+0.3 Vpp, 0.66 GHz, extracted) its duty agrees within 0.21 pp but its fin suppression differs by -3.7 /
++4.4 / -0.1 dB at tt / ss_cold / ff_hot (signoff/pending).
 The self-test's dead input leaves the input prescaler still, so its verdict is right, but the core turns the
 10 mVpp leak into a square and the output prescaler toggles (signoff/pending).
 
@@ -116,4 +119,5 @@ CPU-minutes that CI aims at (signoff/pending, ci_time).
 - tests/ — pytest known-answer tests, tests/cases/ (the project's own test inputs), tests/faults/ (planted
   faults as patches), selftest_timeout_tb.sv.
 - signoff/ — insdbl.toml and insdbl_core.toml, the locked limits files, and pending.
-- doc/ — design_review.rst, design-notes.md, comparator-path.md, crossings.md, the layout picture.
+- doc/ — design_review.rst, design-notes.md, comparator-path.md, crossings.md, coldstart.md (made by `make
+  coldstart`), the layout picture.

@@ -260,3 +260,14 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   inverter N 0.5 / P 1: thresholds +0.16/-0.11, +0.21/-0.11 and +0.09/-0.15 V at tt / ss_cold / ff_hot (DC
   sweep, schematic); on the extracted core at ss_cold, 0.3 Vpp, 0.66 GHz sb swings rail to rail and the tap
   toggles in 50 of the first 52 periods, all but the first two (scratch run, feedback N 1.2).
+
+## 30. The doubler bench's fin suppression is not settled to a few dB
+- Seen: `make coldstart` on the extracted core (doc/coldstart.md; 0.3 Vpp, 0.66 GHz): the cold start's last
+  60 ns of a 400 ns run against the doubler bench's 50 to 80 ns from its .ic gave duty within 0.21 pp at every
+  corner, but fin suppression 30.4 against 34.1 dB at tt, 22.1 against 17.7 dB at ss_cold and 33.5 against
+  33.6 dB at ff_hot.
+- Cause: not yet known. Either a slow node the .ic leaves out still moves after 50 ns (the comparator's level
+  shift and AC-coupled gate start from the operating point), or the 30 ns window reads the alternate-pulse
+  error less exactly than the 60 ns one.
+- Open: the doubler rows' fin figures carry this doubt of up to 4.4 dB; at ss_cold the cold start reads
+  22.1 dB, still under 25.
