@@ -266,8 +266,11 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   60 ns of a 400 ns run against the doubler bench's 50 to 80 ns from its .ic gave duty within 0.21 pp at every
   corner, but fin suppression 30.4 against 34.1 dB at tt, 22.1 against 17.7 dB at ss_cold and 33.5 against
   33.6 dB at ff_hot.
-- Cause: not yet known. Either a slow node the .ic leaves out still moves after 50 ns (the comparator's level
-  shift and AC-coupled gate start from the operating point), or the 30 ns window reads the alternate-pulse
-  error less exactly than the 60 ns one.
-- Open: the doubler rows' fin figures carry this doubt of up to 4.4 dB; at ss_cold the cold start reads
-  22.1 dB, still under 25.
+- Cause, at tt: the alternate-pulse error is still settling after the .ic. The same deck run for 200 ns (tt,
+  0.3 Vpp, 0.66 GHz, extracted, scratch run) reads fin suppression 34.1 dB over 50 to 80 ns, 32.2 dB over 80
+  to 110 ns, 31.6 dB over 110 to 140 ns and 31.5 dB over 140 to 200 ns, while duty stays at 52.36 to 52.38%.
+  The 1.1 dB left against the cold start is not explained yet. ss_cold, where the cold start reads higher,
+  was not run long.
+- Open: the doubler rows' fin figures carry this error, up to 4.4 dB; at ss_cold the cold start reads
+  22.1 dB, still under 25. The next step is an .ic on the level shift's and the decision stage's coupled
+  nodes (g2, ref, cg), or a longer run, weighed against CI time.
