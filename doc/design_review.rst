@@ -75,7 +75,8 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
        and the level shift's time constants were shortened so that 40 ns suffices (design notes 20).
      - ``make coldstart`` (doc/coldstart.md, extracted core, 0.3 Vpp, 0.66 GHz): duty within 0.21 pp of the
        doubler bench at every corner, fin suppression -3.7 / +4.4 / -0.1 dB off it at tt / ss_cold / ff_hot,
-       so the .ic does move that figure (design notes 30, signoff/pending). CI prints its simulation time by
+       so the .ic does move that figure: run to 200 ns the deck settles at 31.5 dB at tt and 23.2 dB at
+       ss_cold (design notes 30, signoff/pending). CI prints its simulation time by
        bench and its wall time, over its 30 minute aim (signoff/pending, ci_time).
    * - Case 1
      - A dead input's amplified noise could clock the input prescaler and pass the self-test.

@@ -48,7 +48,8 @@ input extremes.
 The start-up row simulates the self-biased stages as schematic blocks with their loads (benches/startup.sp).
 The doubler bench runs 80 ns from an .ic on the slow nodes; against a 400 ns cold start (doc/coldstart.md,
 0.3 Vpp, 0.66 GHz, extracted) its duty agrees within 0.21 pp but its fin suppression differs by -3.7 /
-+4.4 / -0.1 dB at tt / ss_cold / ff_hot (signoff/pending).
++4.4 / -0.1 dB at tt / ss_cold / ff_hot. Run to 200 ns, the doubler deck settles at 31.5 dB at tt and
+23.2 dB at ss_cold (design notes 30, signoff/pending).
 The self-test's dead input leaves the input prescaler still, so its verdict is right, but the core turns the
 10 mVpp leak into a square and the output prescaler toggles (signoff/pending).
 

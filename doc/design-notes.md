@@ -269,8 +269,9 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
 - Cause, at tt: the alternate-pulse error is still settling after the .ic. The same deck run for 200 ns (tt,
   0.3 Vpp, 0.66 GHz, extracted, scratch run) reads fin suppression 34.1 dB over 50 to 80 ns, 32.2 dB over 80
   to 110 ns, 31.6 dB over 110 to 140 ns and 31.5 dB over 140 to 200 ns, while duty stays at 52.36 to 52.38%.
-  The 1.1 dB left against the cold start is not explained yet. ss_cold, where the cold start reads higher,
-  was not run long.
-- Open: the doubler rows' fin figures carry this error, up to 4.4 dB; at ss_cold the cold start reads
-  22.1 dB, still under 25. The next step is an .ic on the level shift's and the decision stage's coupled
+  The 1.1 dB left against the cold start is not explained yet. At ss_cold (same conditions, 1.62 V) it
+  rises instead: 17.7 dB over 50 to 80 ns, 22.5 over 80 to 110, 23.1 over 110 to 140 and 23.2 dB over 140
+  to 200 ns, duty from 48.60 to 48.92%.
+- Open: the doubler rows' fin figures carry this error, up to 5.5 dB; at ss_cold the settled figure, 23.2
+  dB, is still under 25. The next step is an .ic on the level shift's and the decision stage's coupled
   nodes (g2, ref, cg), or a longer run, weighed against CI time.
