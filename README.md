@@ -24,10 +24,9 @@ clock) checks that the macro doubles.
 ## Results
 
 Figures from `signoff run` (`make test`) on the whole macro with the drawn core extracted (wiring
-capacitance; the input stage and the prescalers schematic), 2026-12-24, commit 5621a51, except the loop and
-jitter rows, which are from `signoff sim signoff/insdbl.toml loop jitter --corner tt` of the same day on
-the extracted core. Each row holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; a range is over those four
-input extremes.
+capacitance; the input stage and the prescalers schematic), from the clean-clone CI of commit aba8c12,
+2026-12-24 (the cells are those of 5621a51). Each row holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; a
+range is over those four input extremes.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -41,8 +40,8 @@ input extremes.
 | dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 |
 | dead input: output-prescaler edges (project row) | 0 | 33 to 45 (misses) | 8 to 15 (misses) | 25 to 48 (misses) |
 | start-up, worst self-biased stage to 10 mV | <= 1000 ns | 141 to 211 ns | 166 to 256 ns | 116 to 167 ns |
-| loop phase margin, worst stage | >= 60 deg | 83.6 deg | | |
-| additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | | |
+| loop phase margin, worst stage | >= 60 deg | 83.6 deg | 73.9 deg | 89.4 deg |
+| additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.24 ps (misses) | 1.02 ps (misses) |
 | fourth harmonic below the doubled tone | (no row) | 23.2 to 36.7 dB | 22.2 to 26.9 dB | 25.2 to 28.8 dB |
 
 The start-up row simulates the self-biased stages as schematic blocks with their loads (benches/startup.sp).
@@ -98,11 +97,10 @@ mismatch samples for the mismatch row) and holds each figure to the locked rows 
 Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 signoff/pending.
 
-CI prints the simulation time by bench (scripts/ci_times.py) and its wall time. On the clean-clone CI of
-commit 5621a51 (8 cores) the main configuration's spec check took 3939 s and the whole run 4906 s, its last
-20 minutes sharing the machine with other runs; the simulations took 609 core-minutes, 371 of them in the 39
-self-test runs and 138 in the 44 doubler runs on the extracted core. That is over the 30 minutes and 200
-CPU-minutes that CI aims at (signoff/pending, ci_time).
+CI prints the simulation time by bench (scripts/ci_times.py) and its wall time. The clean-clone CI of
+commit aba8c12 (8 cores) took 4570 s, the main configuration's spec check 4085 s of it; the simulations took
+584 core-minutes, 359 of them in the 39 self-test runs and 164 in the 44 doubler runs on the extracted core.
+That is over the 30 minutes and 200 CPU-minutes that CI aims at (signoff/pending, ci_time).
 
 ## Files
 
