@@ -8,8 +8,9 @@ F-8 from the review of the second comparator path (doc/comparator-path.md). Figu
 and name their run. Schematic figures come from runs on the cells of commit d9be549 (transistor level with
 estimated wire loads, before the core was drawn) unless a row says otherwise: "doubler" is ``signoff sim
 signoff/insdbl.toml doubler --corner tt,ss_cold,ff_hot --samples 0``, "mismatch" the same bench at tt with
-``--samples 30``, and the other benches likewise by name. Extracted figures come from ``signoff run`` of the
-commit that carries this table, with the drawn core's extracted netlist in every deck that holds the core.
+``--samples 30``, and the other benches likewise by name. Extracted figures come from ``signoff run`` in the
+clean-clone CI of commit aba8c12 (cells of 5621a51), with the drawn core's extracted netlist in every deck
+that holds the core.
 
 Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
 
