@@ -1,5 +1,4 @@
-* insdbl_core: the squarer-integrator-comparator-XOR core (the drawn part).
-* A level that decks .include; its leaf blocks are listed in signoff/insdbl.toml.
+* insdbl_core: the squarer-integrator-comparator-XOR core, the drawn part
 .include insdbl_squarer.spice
 .include insdbl_integrator.spice
 .include insdbl_comparator.spice

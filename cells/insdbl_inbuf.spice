@@ -1,10 +1,4 @@
-* insdbl_inbuf: AC-coupled self-biased input inverter.
-* in: the LO pin (50 ohm source outside); out: to the squarer.
-* Rf forces mean(g) = mean(out), so the stage sits at its highest gain
-* whatever the source's DC level. Driven hard, that same loop moves the bias
-* wherever the transfer curve is not point-symmetric about VM, and the duty of
-* everything after it moves with the bias. The cell is therefore chosen for a
-* symmetric curve as well as for VM (scripts/tables/inv_symmetry.csv).
+* insdbl_inbuf: AC-coupled self-biased input inverter
 .subckt insdbl_inbuf vdd vss in out
 * Cc: 2 pF (w = l = 31.62 um at 2 fF/um2). With Rf/(1+A0) at the gate the
 * high-pass corner is about 20 MHz; Cc >> the gate's Miller capacitance, so
@@ -13,6 +7,11 @@ XCc in g sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 mult=1
 * Rf: about 50 kohm (res_high_po 0.35 um wide, 50 um long). Rf Cc = 100 ns
 * sets the bias's large-signal settling (start-up < 1 us).
 XRf g out vss sky130_fd_pr__res_high_po_0p35 l=50 mult=1
+* Rf forces mean(g) = mean(out), so the stage sits at its highest gain
+* whatever the source's DC level. Driven hard, that same loop moves the bias
+* wherever the transfer curve is not point-symmetric about VM, and the duty of
+* everything after it moves with the bias: the cell is chosen for a symmetric
+* curve as well as for VM (scripts/tables/inv_symmetry.csv).
 * Inverter: 2 units of the symmetric cell (entry S-2): per unit
 * nfet_01v8_lvt 5 x 0.5/0.35, nfet_01v8 1/0.15, pfet_01v8_lvt 4 x 1.5/0.35.
 * Both sides are mostly low-Vt devices of one length, so the pull-up a

@@ -1,17 +1,10 @@
-* insdbl_squarer: turns the input stage's amplified sine into a rail-to-rail
-* square, and feeds the integrator driver, the direct path and the input
-* prescaler's tap.
-* in: insdbl_inbuf's out. sq_int: drives R1 of the integrator. sq_dir: the
-* direct path's start (same phase as sq_int). sq_tap: the input prescaler's
-* clock, taken through a Schmitt trigger at the input stage's output so that
-* a dead input's amplified noise can't clock it (review case: a dead input
-* must not pass the self-test).
+* insdbl_squarer: the input stage's amplified sine into a rail-to-rail square
 .subckt insdbl_squarer vdd vss in sq_int sq_dir sq_tap
 * s1: 4 units of the input stage's symmetric cell (entry S-4), so it trips
 * where the input stage's output sits, with the same curve. At 4 units
 * against s2 it follows its slow input at 0.3 Vpp closely (a 2-unit s1 lagged
 * on its rising edge and left 10 to 20 ps of duty error there), and its area
-* lowers sigma(VM) for the mismatch budget (DR-6). Its pfet_01v8_lvt count
+* lowers sigma(VM) for the mismatch budget. Its pfet_01v8_lvt count
 * is the duty's most sensitive size: 14 or 18 fingers in place of 16 move the
 * squared input by -10 to -19 ps or +9 to +18 ps.
 XM1nl n1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=20 as=1.595 ad=1.45 ps=17.38 pd=15.8
@@ -34,7 +27,8 @@ XMip sq_int sq vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 as=12.76 ad=12.76 ps=
 * it fast; at 10/27.5 it comes 4 to 10 ps after (squarer bench, skew_ps).
 XMdn sq_dir sq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMdp sq_dir sq vdd vdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.15 as=7.975 ad=7.975 ps=55.58 pd=55.58
-* Schmitt trigger on in (six devices): thresholds VDD/2 +0.16/-0.11 V at tt,
+* Schmitt trigger on in, so that a dead input's amplified leak and noise
+* can't clock the input prescaler (six devices): thresholds VDD/2 +0.16/-0.11 V at tt,
 * +0.21/-0.11 V at ss_cold, +0.09/-0.15 V at ff_hot (DC sweep), outside a dead
 * input's leak and noise (+-30 mV around the bias at bufo) and inside the
 * smallest signal (+-0.36 V at 0.3 Vpp and 0.66 GHz, ss_cold, into the drawn

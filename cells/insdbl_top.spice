@@ -1,6 +1,4 @@
-* insdbl_top: the macro: input stage, core, and the two divide-by-8
-* prescalers for the self-test logic (which the self-test bench adds in
-* d_cosim). A level that decks .include.
+* insdbl_top: input stage, core and the self-test's two prescalers
 .include insdbl_inbuf.spice
 .include insdbl_core.spice
 .include insdbl_div8.spice
