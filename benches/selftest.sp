@@ -7,12 +7,13 @@ insdbl self-test: insdbl_top with the self-test logic (rtl/selftest.sv) in d_cos
 * Tester timing. The first tck edge comes 2 ns after test_en, the phase that counts the most tck
 * edges before done.
 .param ttck=50n tedge=1n ten=10n ttck0={ten + 2n}
-* Stop 7 tck cycles after test_en with an input (a working macro's done comes on the 5th or 6th edge),
-* 8.5 with a dead input: the timeout latches on the 8th edge, the 9th if test_en lands inside the
-* first synchroniser flop's recovery window, and both are inside the run.
-.param tstop={scenario == 1 ? ten + 8.5*ttck : ten + 7*ttck}
+* The run ends one tck cycle after done rises (the verdict held across the next tck edge), and at the
+* latest 8.5 tck cycles after test_en: the timeout latches on the 8th edge, the 9th if test_en lands
+* inside the first synchroniser flop's recovery window, and both are inside the run.
+.param tstop={ten + 8.5*ttck}
 .csparam scen={scenario}
 .csparam vmid={vdd/2}
+.csparam thold={ttck}
 
 .include ../cells/insdbl_top.spice
 xtop vdd vss rf_in ibias test_en lo_out clk_in8 clk_out8 insdbl_top
@@ -89,7 +90,13 @@ adac [d_done d_fail d_c3 d_c2 d_c1 d_c0] [done fail c3 c2 c1 c0] dac_rail
 .save v(done) v(fail) v(c3) v(c2) v(c1) v(c0) v(tck) v(test_en) v(clk_in8) v(clk_out8)
 
 .control
+stop when v(done) > $&vmid
 run
+* done rose (or the run reached tstop): go on for one tck cycle, within tstop
+let t_hold = time[length(time) - 1] + thold
+delete all
+stop when time > $&t_hold
+resume
 let n = length(time)
 let vlast = n - 1
 * a level is known where it is at least 20% of vdd away from vdd/2, the dac's unknown level

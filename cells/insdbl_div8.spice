@@ -1,37 +1,4 @@
 * insdbl_div8: divide-by-8 prescaler, for the self-test's two clock domains (lo_out and sq_tap).
-*
-* clk -> NAND(clk, en) -> clock inverter -> three TSPC divide-by-2 stages -> two-inverter buffer -> q.
-* Each stage is the nine-device true single-phase clock flip-flop (precharged p-latch, n-precharge stage,
-* clocked output stage); its output is the inverse of its D, so the output fed back to its own D divides by 2,
-* and it clocks the next stage on its rising edge.
-*
-* en low: the NAND output is high, every stage's clock is held low, and an nfet on each stage's output (gate en_n)
-* pulls it low. Then D = 0, A = 1 (p-latch transparent), B = 1 (precharged), out = 0 (forced; its pfet is off
-* since B = 1): every node is driven to a rail and no path conducts but leakage. The next clock is the stage's
-* output, so stages 2 and 3 see their clock low too. q is 0 while en is low. On en rising the three stages start
-* from the same known state: the first gated clock edge steps all three from 0 to 1 (each output's rise clocks
-* the next), so q rises on it and then toggles every 4 input periods (benches/div8.sp prints start_cycles).
-* A clock stopped at either level while en is high (a dead LO: the input Schmitt trigger holds clk high) must
-* leave q still. Without keepers it did not: TSPC nodes float with the clock held (A and B while ck is high,
-* out while ck is low) and at ff_hot the 0.15 um pfets' leakage made the first stage oscillate by itself (the
-* self-test's dead-input case: q toggling from 243 ns). Each stage now has weak keepers on A, B and out (see
-* insdbl_div8_tspc); benches/div8.sp's second transient holds clk high 500 ns, then low 500 ns, and prints
-* stuck_moves (q's crossings): 0 at tt, ss_cold and ff_hot, in all eight divider states (a scratch variant
-* of the bench stopping the clock 0 to 7 input periods later, at ff_hot). With the keepers and the estimated
-* wire loads the divider divides at 2.3 GHz at ss_cold and not at 2.4 GHz (benches/div8.sp fmax_ok at
-* fclk = 2.3e9 and 2.4e9; 2.8 GHz without the wire loads), 1.34 times the 1.72 GHz needed.
-*
-* Sizes: L = 0.15 um everywhere but in the keepers (speed; the flip-flop's duty and trip points do not set any
-* figure); the keepers' long devices are explained beside them.
-* Table entries cited: scripts/tables/inv_delay.csv (L = 0.15, Wp/Wn = 3.5, fan-out of one driver) and
-* scripts/tables/gmid.csv. Junction areas: 0.29 um diffusion length, as = ad = 0.29 W, ps = pd = 2 (W + 0.29).
-* Input capacitance on clk: the NAND's nfet of 0.84 um and pfet of 1 um, about 2.5 fF (gmid.csv: cgg at
-* |Vgs| = 1.2 V, L = 0.15: 1.32 fF/um nfet, 1.15 fF/um pfet; a transient, clk charge over one rising edge /
-* VDD, gave 2.2 fF at ss_cold, 2.4 fF at tt, 2.6 fF at ff_hot), plus the enable latch's 2 um pfet, about
-* 2.3 fF more from the same table (not yet measured by transient).
-* Idle leakage is set by the off pfets with VDD across them (the three output stages' 2.5 um pfets, the clock
-* inverter's and q's, 12.5 um in all; the keepers' pfets that are off in idle have L = 0.5): benches/div8.sp
-* idle_ua is 0.58 uA at ff_hot, 0.0025 uA at tt, 0.00007 uA at ss_cold.
 
 .subckt insdbl_div8 vdd vss clk en q
 
