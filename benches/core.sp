@@ -33,8 +33,8 @@ xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps
 .ic v(xin.g)={vdd/2} v(bufo)={vdd/2} v(xcore.tri)={vdd/2}
 
 * Step ceiling 10 ps: the edges are placed by the truncation-error control, not by the ceiling.
-* Against 4 ps it moves duty by 0.11 pp and fin suppression by 0.03 dB at most, in under half the
-* time (design notes 31).
+* Against 4 ps it moves duty by up to 0.15 pp and fin suppression by up to 0.34 dB, in half to two
+* thirds of the time (design notes 31).
 .tran 1p 80n 0 10p
 .save v(lo_out)
 .control

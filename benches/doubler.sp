@@ -36,8 +36,8 @@ cco8 clk_out8 0 2f
 * KLU: a third faster than Sparse 1.3 on the extracted core, same figures.
 .options klu
 * Step ceiling 10 ps: the edges are placed by the truncation-error control, not by the ceiling.
-* Against 4 ps it moves duty by 0.11 pp and fin suppression by 0.03 dB at most, in under half the
-* time (design notes 31).
+* Against 4 ps it moves duty by up to 0.15 pp and fin suppression by up to 0.34 dB, in half to two
+* thirds of the time (design notes 31).
 .tran 1p 80n 0 10p
 .csparam fin_c={fin}
 .save v(lo_out) i(vdd) v(vdd)

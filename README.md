@@ -24,25 +24,25 @@ clock) checks that the macro doubles.
 ## Results
 
 Figures from `signoff run` (`make test`) on the whole macro with the drawn core extracted (wiring
-capacitance; the input stage and the prescalers schematic), from the clean-clone CI of commit aba8c12,
-2026-12-24 (the cells are those of 5621a51). Each row holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; a
+capacitance; the input stage and the prescalers schematic), from the clean-clone CI of commit db8f310,
+2026-12-24. Each row holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; a
 range is over those four input extremes.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | output rising edges per input period | 1.99 to 2.01 | 2 | 2 | 2 |
-| output duty cycle | 44 to 56% | 49.7 to 52.5% | 47.6 to 49.3% | 48.3 to 51.4% |
-| input-frequency suppression | >= 25 dB | 27.4 to 34.1 dB | 17.7 to 26.5 dB (misses at 0.3 Vpp) | 33.6 to 45.4 dB |
-| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.8 dB (mean 32.6, least 26.4) | | |
+| output duty cycle | 44 to 56% | 49.6 to 52.4% | 47.5 to 49.2% | 48.2 to 51.3% |
+| input-frequency suppression | >= 25 dB | 27.4 to 34.0 dB | 17.7 to 26.5 dB (misses at 0.3 Vpp) | 33.3 to 45.8 dB |
+| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.7 dB (mean 32.5, least 26.4) | | |
 | supply power, 0.6 GHz, test idle | <= 9 mW | 5.2 to 5.6 mW | | |
 | self-test verdicts wrong (working, dead input, output stuck low or high) | 0 | 0 | 0 | 0 |
 | self-test done, tester cycles | <= 8 | 4 to 8 | 4 to 8 | 4 to 8 |
 | dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 |
-| dead input: output-prescaler edges (project row) | 0 | 33 to 45 (misses) | 8 to 15 (misses) | 25 to 48 (misses) |
-| start-up, worst self-biased stage to 10 mV | <= 1000 ns | 141 to 211 ns | 166 to 256 ns | 116 to 167 ns |
+| dead input: output-prescaler edges (project row) | 0 | 31 to 43 (misses) | 8 to 15 (misses) | 23 to 45 (misses) |
+| start-up, worst self-biased stage to 10 mV | <= 1000 ns | 141 to 211 ns | 167 to 256 ns | 116 to 167 ns |
 | loop phase margin, worst stage | >= 60 deg | 83.6 deg | 73.9 deg | 89.4 deg |
 | additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.24 ps (misses) | 1.02 ps (misses) |
-| fourth harmonic below the doubled tone | (no row) | 23.2 to 36.7 dB | 22.2 to 26.9 dB | 25.2 to 28.8 dB |
+| fourth harmonic below the doubled tone | (no row) | 23.5 to 36.0 dB | 22.1 to 26.7 dB | 24.8 to 29.7 dB |
 
 The start-up row simulates the self-biased stages as schematic blocks with their loads (benches/startup.sp).
 The doubler bench runs 80 ns from an .ic on the slow nodes; against a 400 ns cold start (doc/coldstart.md,
@@ -98,9 +98,9 @@ Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 signoff/pending.
 
 CI prints the simulation time by bench (scripts/ci_times.py) and its wall time. The clean-clone CI of
-commit aba8c12 (8 cores) took 4570 s, the main configuration's spec check 4085 s of it; the simulations took
-584 core-minutes, 359 of them in the 39 self-test runs and 164 in the 44 doubler runs on the extracted core.
-That is over the 30 minutes and 200 CPU-minutes that CI aims at (signoff/pending, ci_time).
+commit db8f310 (8 cores) took 3680 s; the simulations took 467 core-minutes, 320 of them in the 39 self-test
+runs and 107 in the 44 doubler runs on the extracted core. That is over the 30 minutes and 200 CPU-minutes
+that CI aims at (signoff/pending, ci_time; design notes 31).
 
 ## Files
 

@@ -296,7 +296,12 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   ends one tester cycle after done rises (its ceiling is now 8.5 tester cycles after test_en for every
   scenario, so a working macro's done on the 8th edge is inside the run too); the self-test keeps trtol 1.
   At tt, 0.3 Vpp, 0.66 GHz the working-macro run now reads the same verdict, done (4) and count (8) and
-  the dead-input run the same verdict and done (8) (extracted, signoff sim).
+  the dead-input run the same verdict and done (8) (extracted, signoff sim). The clean-clone CI of db8f310
+  took 3680 s and 467 core-minutes (self-test 320, doubler 107, core 20), against 4570 s and 584.
+  Against the CI of aba8c12 its doubler rows moved by at most 0.15 pp of duty and 0.34 dB of fin
+  suppression, and the mismatch row by 0.05 dB. Under
+  eight parallel runs the gain is smaller than alone: a dead-input run took 636 to 1117 s, and these 12
+  runs are 167 of the self-test's 320 core-minutes.
 - Open: the self-test's dead-input runs still simulate 412 ns each, the timeout the specification sets. The
   lever left is the device count: drawing the wide devices as fewer, wider gates (the tail, the squarer's
   input stage of 20 and 16 units) changes their sizes and so the design; it is left for a later issue.
