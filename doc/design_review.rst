@@ -11,8 +11,8 @@ signoff/insdbl.toml doubler --corner tt,ss_cold,ff_hot --samples 0``, "mismatch"
 ``--samples 30``, and the other benches likewise by name. Extracted figures come from ``signoff run`` in the
 clean-clone CI of commit aba8c12 (cells of 5621a51), with the drawn core's extracted netlist in every deck
 that holds the core. The clean-clone CI of commit db8f310, whose doubler and core benches take a 10 ps
-step ceiling against 4 ps (design notes 31), moved the doubler's figures by at most 0.15 pp of duty and 0.34 dB of
-fin suppression (README).
+step ceiling against 4 ps (design notes 31), moved the doubler's figures by at most 0.15 pp of duty and
+0.34 dB of fin suppression (README).
 
 Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
 

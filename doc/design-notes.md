@@ -279,29 +279,28 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
 ## 31. The extracted core makes every whole-macro run slow
 - Seen: the clean-clone CI of aba8c12 took 4570 s and 584 core-minutes of ngspice, 359 of them in the 39
   self-test runs (up to 837 s each) and 164 in the 44 doubler runs; the issue allows 30 minutes and 200.
-- Cause: the one of note 28. The extracted core now has 257 transistors where the schematic core has 65
-  device lines: Magic extracts each finger as its own device (the tail alone is 46 devices of 2/1), and
-  ngspice evaluates each one, though parallel fingers share their nodes and fall to 68 distinct devices. In a 60 ns
-  slice of the tt self-test (0.3 Vpp, 0.66 GHz, ngspice's rusage) 76% of the time is device evaluation,
-  2.9 ms an iteration, about 4 Newton iterations a time point.
+- Cause: the one of note 28. The extracted core now has 257 transistors where the schematic core has 65 device
+  lines: Magic extracts each finger as its own device (the tail alone is 46 devices of 2/1), and ngspice
+  evaluates each one, though parallel fingers share their nodes and fall to 68 distinct devices. In a 60 ns
+  slice of the tt self-test (0.3 Vpp, 0.66 GHz, ngspice's rusage) 76% of the time is device evaluation, 2.9 ms
+  an iteration, about 4 Newton iterations a time point.
 - Tried, scratch runs of that slice and of doubler runs taken from the CI: the self-test with XSPICE's
-  truncation tolerance raised back to 7 (`.option xtrtol=7`) and a 50 ps step ceiling took 0.57 of the
-  time, but d_cosim then stopped with "time reversal in Icarus Shim VPI" once in 60 ns (a rejected analog
-  step after an event had gone to Icarus), which voids a run; with a 10 ps ceiling it took 0.85. The doubler
-  with no 4 ps ceiling: 10 ps took 0.46 of the time (98 s against 215 s at tt, sample 7), duty -0.11 pp,
-  fin suppression -0.02 dB, h4 +0.4 dB; 20 ps moved duty by -0.37 pp. At ss_cold, 0.3 Vpp, 0.66 GHz, 10 ps
-  against 4 ps: duty -0.09 pp, fin -0.03 dB. The core bench at tt, 10 ps: duty 0.09 to 0.11 pp lower at
-  the four inputs (extracted, `signoff sim signoff/insdbl_core.toml core --corner tt`).
-- Fix, as far as it goes: the doubler and core benches take a 10 ps step ceiling, and the self-test run
-  ends one tester cycle after done rises (its ceiling is now 8.5 tester cycles after test_en for every
-  scenario, so a working macro's done on the 8th edge is inside the run too); the self-test keeps trtol 1.
-  At tt, 0.3 Vpp, 0.66 GHz the working-macro run now reads the same verdict, done (4) and count (8) and
-  the dead-input run the same verdict and done (8) (extracted, signoff sim). The clean-clone CI of db8f310
-  took 3680 s and 467 core-minutes (self-test 320, doubler 107, core 20), against 4570 s and 584.
-  Against the CI of aba8c12 its doubler rows moved by at most 0.15 pp of duty and 0.34 dB of fin
-  suppression, and the mismatch row by 0.05 dB. Under
-  eight parallel runs the gain is smaller than alone: a dead-input run took 636 to 1117 s, and these 12
-  runs are 167 of the self-test's 320 core-minutes.
+  truncation tolerance raised back to 7 (`.option xtrtol=7`) and a 50 ps step ceiling took 0.57 of the time,
+  but d_cosim then stopped with "time reversal in Icarus Shim VPI" once in 60 ns (a rejected analog step after
+  an event had gone to Icarus), which voids a run; with a 10 ps ceiling it took 0.85. The doubler with no 4 ps
+  ceiling: 10 ps took 0.46 of the time (98 s against 215 s at tt, sample 7), duty -0.11 pp, fin suppression
+  -0.02 dB, h4 +0.4 dB; 20 ps moved duty by -0.37 pp. At ss_cold, 0.3 Vpp, 0.66 GHz, 10 ps against 4 ps: duty
+  -0.09 pp, fin -0.03 dB. The core bench at tt, 10 ps: duty 0.09 to 0.11 pp lower at the four inputs
+  (extracted, `signoff sim signoff/insdbl_core.toml core --corner tt`).
+- Fix, as far as it goes: the doubler and core benches take a 10 ps step ceiling, and the self-test run ends
+  one tester cycle after done rises (its ceiling is now 8.5 tester cycles after test_en for every scenario, so
+  a working macro's done on the 8th edge is inside the run too); the self-test keeps trtol 1. At tt, 0.3 Vpp,
+  0.66 GHz the working-macro run now reads the same verdict, done (4) and count (8) and the dead-input run the
+  same verdict and done (8) (extracted, signoff sim). The clean-clone CI of db8f310 took 3680 s and 467
+  core-minutes (self-test 320, doubler 107, core 20), against 4570 s and 584. Against the CI of aba8c12 its
+  doubler rows moved by at most 0.15 pp of duty and 0.34 dB of fin suppression, and the mismatch row by 0.05
+  dB. Under eight parallel runs the gain is smaller than alone: a dead-input run took 636 to 1117 s, and these
+  12 runs are 167 of the self-test's 320 core-minutes.
 - Open: the self-test's dead-input runs still simulate 412 ns each, the timeout the specification sets. The
   lever left is the device count: drawing the wide devices as fewer, wider gates (the tail, the squarer's
   input stage of 20 and 16 units) changes their sizes and so the design; it is left for a later issue.
