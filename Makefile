@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl timeout doubler test pytest signoff blocks tables coldstart clean layout
+.PHONY: all setup rtl timeout doubler test pytest signoff blocks tables coldstart clean layout extracted
 
 all: rtl
 
@@ -46,8 +46,15 @@ build/rtl/selftest_timeout.vvp: rtl/selftest.sv tests/selftest_timeout_tb.sv
 layout: setup
 	python3 layout/insdbl_core.py
 
+# The drawn core as Magic extracts it (build/extracted/insdbl_core.spice, through `signoff extract`), and the
+# same netlist with each transistor's parallel fingers as one device with m copies, which the whole macro's
+# benches simulate (signoff/insdbl.toml; scripts/merge_fingers.py says why it is exact).
+extracted: layout
+	signoff extract signoff/insdbl_core.toml insdbl_core
+	python3 scripts/merge_fingers.py build/extracted/insdbl_core.spice build/extracted/insdbl_core_merged.spice
+
 # The main job: the doubler at typical over the four input extremes (no mismatch draws).
-doubler: setup layout
+doubler: setup extracted
 	signoff sim signoff/insdbl.toml doubler --corner tt --samples 0
 
 test: setup
@@ -62,11 +69,11 @@ test: setup
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extracted
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 # Block benches at the extreme corners (their figures are in doc/design_review.rst).
-blocks: setup
+blocks: setup extracted
 	for b in comparator squarer div8; do for c in tt ss_cold ff_hot; do \
 	  signoff sim signoff/insdbl.toml $$b --corner $$c --out build/signoff/blocks.$$b.$$c | head -n 1; done; done
 
@@ -84,6 +91,6 @@ clean:
 COLDSTART_CORNERS ?= tt,ss_cold,ff_hot
 COLDSTART_RECORD ?= doc/coldstart.md
 COLDSTART_OUT ?= build/signoff/coldstart
-coldstart: setup
+coldstart: setup extracted
 	python3 scripts/coldstart_compare.py --corners $(COLDSTART_CORNERS) --jobs 2 \
 	  --out $(COLDSTART_OUT) --record $(COLDSTART_RECORD)

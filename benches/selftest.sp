@@ -7,13 +7,14 @@ insdbl self-test: insdbl_top with the self-test logic (rtl/selftest.sv) in d_cos
 * Tester timing. The first tck edge comes 2 ns after test_en, the phase that counts the most tck
 * edges before done.
 .param ttck=50n tedge=1n ten=10n ttck0={ten + 2n}
-* The run ends one tck cycle after done rises (the verdict held across the next tck edge), and at the
-* latest 8.5 tck cycles after test_en: the timeout latches on the 8th edge, the 9th if test_en lands
-* inside the first synchroniser flop's recovery window, and both are inside the run.
+* The run ends 5 ns after done rises, with done, fail and count settled (the logic then holds them
+* until test_en falls), and at the latest 8.5 tck cycles after test_en: the timeout latches on the 8th
+* edge, the 9th if test_en lands inside the first synchroniser flop's recovery window, and both are
+* inside the run.
 .param tstop={ten + 8.5*ttck}
 .csparam scen={scenario}
 .csparam vmid={vdd/2}
-.csparam thold={ttck}
+.csparam thold=5e-9
 
 .include ../cells/insdbl_top.spice
 xtop vdd vss rf_in ibias test_en lo_out clk_in8 clk_out8 insdbl_top
@@ -92,7 +93,7 @@ adac [d_done d_fail d_c3 d_c2 d_c1 d_c0] [done fail c3 c2 c1 c0] dac_rail
 .control
 stop when v(done) > $&vmid
 run
-* done rose (or the run reached tstop): go on for one tck cycle, within tstop
+* done rose (or the run reached tstop): go on for 5 ns, within tstop
 let t_hold = time[length(time) - 1] + thold
 delete all
 stop when time > $&t_hold

@@ -304,3 +304,36 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
 - Open: the self-test's dead-input runs still simulate 412 ns each, the timeout the specification sets. The
   lever left is the device count: drawing the wide devices as fewer, wider gates (the tail, the squarer's
   input stage of 20 and 16 units) changes their sizes and so the design; it is left for a later issue.
+
+## 32. Magic's finger-by-finger netlist, and a self-test run that outlasts its verdict
+- Seen: after note 31, CI still took 467 core-minutes. A 70 ns slice of the tt self-test on the extracted core
+  (0.3 Vpp, 0.54 GHz, ngspice's rusage, d_cosim with no ports) spends 72% of its time loading devices; the
+  same slice with the two prescalers taken out takes 0.19 of the time at the same 18,300 time points, so the
+  time follows the device count. The extracted core has 257 transistors where its schematic has 65 device lines.
+- Cause: Magic writes each finger of a transistor as its own device, and ngspice evaluates each one, though
+  parallel fingers share all four nets and one size.
+- Tried: merging them as one device with nf fingers and the summed width. In the kit's models nf does not
+  stand for its fingers: four 0.5/0.35 lvt fingers conduct 50.4 uA at Vgs 0.8 V, one w=2 nf=4 device 38.9
+  uA (tt, scratch deck). Merged as m copies of one finger (w=0.5, m=4) it conducts 50.4 uA, the same to the
+  last digit. The kit's mismatch draws one sample a device with a spread of 1/sqrt(l*w*mult), so mult = m
+  gives the spread of the fingers' independent draws together (40 seeds at tt_mm: 4.5% and 3.6% of Id, within
+  the estimate's own 11%).
+- Fix: `make extracted` takes Magic's netlist from `signoff extract` and scripts/merge_fingers.py writes each
+  set of parallel fingers as one finger with m = mult = their number and the side's junction areas and
+  perimeters shared over them (69 devices for 257; tests/test_merge_fingers.py). signoff/insdbl.toml signs
+  the whole macro off on that netlist (`extracted`, which signoff matches to the schematic and to Magic's
+  capacitance); signoff/insdbl_core.toml keeps Magic's own. The core bench at tt on both netlists: duty
+  within 0.21 pp, fin suppression within 0.05 dB, h4 within 2.9 dB; run again with a 2 ps step ceiling at
+  0.66 GHz, 1.2 Vpp the duty difference changes sign (Magic's 52.14%, merged 52.34%), so what is left is the
+  step's numerical noise. Time at tt: the core bench 3.7 against 8.4 core-minutes for its four runs, a
+  dead-input self-test run 535 s against 918 s, a working one 255 s against 392 s (scratch runs side by side).
+- Also: the self-test ran on for a tester cycle after done rose. The logic holds done, fail and count from
+  that edge until test_en falls (rtl/selftest.sv), so the run now ends 5 ns after done, with the levels
+  settled; the dead-input run still reaches the timeout edge. At tt, 0.3 Vpp, 0.54 GHz the working and
+  stuck-high runs read the same verdicts, done 4 and counts 8 and 0.
+- Tried and dropped: ngspice's device bypass (`bypass=1`) took 0.87 of a self-test run's time and 0.94 of a
+  doubler run's, but moved fin suppression by up to 0.8 dB at tt; a 25 ps step ceiling in the self-test
+  (d_cosim stopped on "time reversal in Icarus Shim VPI" at tt in both scenarios run); no ceiling (the run
+  took longer); XSPICE's truncation tolerance at 2 or 3 (0.90 to 0.93 of the time) and the gear method
+  (1.16), in 70 ns slices whose d_cosim came up with no ports (Icarus's warning), so they give the analog
+  time alone and say nothing of the time reversal of note 31.
