@@ -12,7 +12,11 @@ signoff/insdbl.toml doubler --corner tt,ss_cold,ff_hot --samples 0``, "mismatch"
 clean-clone CI of commit aba8c12 (cells of 5621a51), with the drawn core's extracted netlist in every deck
 that holds the core. The clean-clone CI of commit db8f310, whose doubler and core benches take a 10 ps
 step ceiling against 4 ps (design notes 31), moved the doubler's figures by at most 0.15 pp of duty and
-0.34 dB of fin suppression (README).
+0.34 dB of fin suppression (README). The clean-clone CI of commit f4eb4fb simulates the whole macro on the
+same extraction with each transistor's parallel fingers as one device with m copies (design notes 32): against
+the CI of 0793a13 the doubler's corner figures moved by at most 0.001 pp of duty and 0.013 dB of fin
+suppression, and the mismatch row, whose 30 draws now fall on other devices, reads 18.5 dB (mean 33.8, sigma
+5.1, least 26.6) against 21.7 dB.
 
 Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
 
@@ -48,8 +52,9 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - blocks
      - sigma(dw) budget of 2 ps, no systematic error built in.
      - Row fin_suppression_mismatch 25.9 dB, mean minus three sigma of 30 samples at tt, 0.3 Vpp, 0.66 GHz
-       (mismatch, schematic); 21.8 dB (mean 32.6, sigma 3.6, extracted). The harmonic extractor's
-       known-answer tests state its floor.
+       (mismatch, schematic); 21.8 dB (mean 32.6, sigma 3.6, extracted), 18.5 dB (mean 33.8, sigma 5.1,
+       least 26.6; extracted, fingers merged, CI of f4eb4fb; open, signoff/pending). The harmonic
+       extractor's known-answer tests state its floor.
    * - DR-4
      - A large pair kicks the reference: both crossings early by about 33 ps.
      - risks
@@ -69,7 +74,8 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - Short squarer devices miss the mismatch share.
      - risks
      - Squarer and input stage in unit fingers of the symmetric cell, mostly L = 0.35 um.
-     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted); row power 4.6 to
+     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted), 18.5 dB (extracted,
+       fingers merged, open); row power 4.6 to
        5.0 mW at tt (doubler, schematic), 5.2 to 5.6 mW (extracted).
    * - DR-7
      - CI time, and a run measured too soon after a cold start.
@@ -178,7 +184,8 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - Mismatch: sigma(dw) about 5.1 ps with the plan's 4-unit lvt decision stage and 2-unit i2.
      - blocks
      - Decision stage and i2 from the symmetric cell, mostly L = 0.35 um devices of larger area.
-     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted).
+     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted), 18.5 dB (extracted,
+       fingers merged, open).
    * - F-7
      - At ss_cold the decision stage's bias settles with 25 to 30 ns; an 80 ns bench is not settled.
      - risks

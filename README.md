@@ -24,23 +24,23 @@ clock) checks that the macro doubles.
 ## Results
 
 Figures from `signoff run` (`make test`) on the whole macro with the drawn core extracted (wiring
-capacitance; the input stage and the prescalers schematic), from the clean-clone CI of commit db8f310,
-2026-12-24. Each row holds over 0.3 to 1.2 Vpp and 0.54 to 0.66 GHz; a
-range is over those four input extremes.
+capacitance, each transistor's parallel fingers as one device with m copies; the input stage and the
+prescalers schematic), from the clean-clone CI of commit f4eb4fb, 2026-12-24. Each row holds over 0.3 to
+1.2 Vpp and 0.54 to 0.66 GHz; a range is over those four input extremes.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | output rising edges per input period | 1.99 to 2.01 | 2 | 2 | 2 |
 | output duty cycle | 44 to 56% | 49.6 to 52.4% | 47.5 to 49.2% | 48.2 to 51.3% |
 | input-frequency suppression | >= 25 dB | 27.4 to 34.0 dB | 17.7 to 26.5 dB (misses at 0.3 Vpp) | 33.3 to 45.8 dB |
-| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.7 dB (mean 32.5, least 26.4) | | |
+| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 18.5 dB (misses; mean 33.8, least 26.6) | | |
 | supply power, 0.6 GHz, test idle | <= 9 mW | 5.2 to 5.6 mW | | |
 | self-test verdicts wrong (working, dead input, output stuck low or high) | 0 | 0 | 0 | 0 |
 | self-test done, tester cycles | <= 8 | 4 to 8 | 4 to 8 | 4 to 8 |
 | dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 |
-| dead input: output-prescaler edges (project row) | 0 | 31 to 43 (misses) | 8 to 15 (misses) | 23 to 45 (misses) |
+| dead input: output-prescaler edges (project row) | 0 | 26 to 35 (misses) | 7 to 13 (misses) | 20 to 40 (misses) |
 | start-up, worst self-biased stage to 10 mV | <= 1000 ns | 141 to 211 ns | 167 to 256 ns | 116 to 167 ns |
-| loop phase margin, worst stage | >= 60 deg | 83.6 deg | 73.9 deg | 89.4 deg |
+| loop phase margin, worst stage | >= 60 deg | 84.2 deg | 71.9 deg | 89.6 deg |
 | additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.24 ps (misses) | 1.02 ps (misses) |
 | fourth harmonic below the doubled tone | (no row) | 23.5 to 36.0 dB | 22.1 to 26.7 dB | 24.8 to 29.7 dB |
 
@@ -50,7 +50,9 @@ The doubler bench runs 80 ns from an .ic on the slow nodes; against a 400 ns col
 +4.4 / -0.1 dB at tt / ss_cold / ff_hot. Run to 200 ns, the doubler deck settles at 31.5 dB at tt and
 23.2 dB at ss_cold (design notes 30, signoff/pending).
 The self-test's dead input leaves the input prescaler still, so its verdict is right, but the core turns the
-10 mVpp leak into a square and the output prescaler toggles (signoff/pending).
+10 mVpp leak into a square and the output prescaler toggles (signoff/pending). The mismatch row read 21.7 dB
+(mean 32.5, least 26.4) on Magic's finger-by-finger netlist of the same layout (CI of 0793a13), whose 30
+draws fall on other devices; 30 samples of this skewed dB figure place it only to a few dB (design notes 32).
 
 What is not met or not built yet is listed, with its figure and reason, in signoff/pending, which the
 test command prints. doc/design_review.rst holds the design-review table, doc/design-notes.md the design
@@ -90,7 +92,8 @@ sizing tables from ngspice sweeps).
 ## Sign-off
 
 The project needs `signoff`, the installed sign-off command. `make test` runs `signoff run` on
-signoff/insdbl.toml (the whole macro, with the drawn core's extracted netlist in every deck that holds it)
+signoff/insdbl.toml (the whole macro, with the drawn core's extracted netlist in every deck that holds it:
+Magic's extraction with parallel fingers merged by `make extracted`)
 and on signoff/insdbl_core.toml (the drawn core: Magic and KLayout DRC, netgen LVS, the extracted core's duty
 row, and a planted layout fault). Each simulates its benches at tt, ss_cold and ff_hot (and 30 fixed-seed
 mismatch samples for the mismatch row) and holds each figure to the locked rows in signoff/*.limits.toml.
@@ -98,9 +101,9 @@ Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 signoff/pending.
 
 CI prints the simulation time by bench (scripts/ci_times.py) and its wall time. The clean-clone CI of
-commit db8f310 (8 cores) took 3680 s; the simulations took 467 core-minutes, 320 of them in the 39 self-test
-runs and 107 in the 44 doubler runs on the extracted core. That is over the 30 minutes and 200 CPU-minutes
-that CI aims at (signoff/pending, ci_time; design notes 31).
+commit f4eb4fb (8 cores) took 2092 s; the simulations took 252 core-minutes, 151 of them in the 39 self-test
+runs, 56 in the 44 doubler runs and 26 in the core's own bench. That is over the 30 minutes and 200
+CPU-minutes that CI aims at (signoff/pending, ci_time; design notes 31 and 32).
 
 ## Files
 
@@ -113,8 +116,9 @@ that CI aims at (signoff/pending, ci_time; design notes 31).
   (the corner crossings, outside CI).
 - rtl/selftest.sv — the self-test logic.
 - scripts/ — harmonics.py (the harmonic extractor), settle.py (the start-up measure), coldstart_compare.py,
-  the sizing-table builders (gmid_table.py, inv_table.py, centred_table.py, sym_table.py, on kit.py) and
-  their tables in scripts/tables/ (generated, each saying by which script).
+  merge_fingers.py (the extracted core's parallel fingers as m copies), the sizing-table builders
+  (gmid_table.py, inv_table.py, centred_table.py, sym_table.py, on kit.py) and their tables in
+  scripts/tables/ (generated, each saying by which script).
 - tests/ — pytest known-answer tests, tests/cases/ (the project's own test inputs), tests/faults/ (planted
   faults as patches), selftest_timeout_tb.sv.
 - signoff/ — insdbl.toml and insdbl_core.toml, the locked limits files, and pending.

@@ -323,14 +323,26 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   perimeters shared over them (69 devices for 257; tests/test_merge_fingers.py). signoff/insdbl.toml signs
   the whole macro off on that netlist (`extracted`, which signoff matches to the schematic and to Magic's
   capacitance); signoff/insdbl_core.toml keeps Magic's own. The core bench at tt on both netlists: duty
-  within 0.21 pp, fin suppression within 0.05 dB, h4 within 2.9 dB; run again with a 2 ps step ceiling at
-  0.66 GHz, 1.2 Vpp the duty difference changes sign (Magic's 52.14%, merged 52.34%), so what is left is the
-  step's numerical noise. Time at tt: the core bench 3.7 against 8.4 core-minutes for its four runs, a
-  dead-input self-test run 535 s against 918 s, a working one 255 s against 392 s (scratch runs side by side).
+  within 0.001 pp, fin suppression within 0.04 dB, h4 within 0.01 dB (`signoff sim` on each, extracted). A
+  first cut that counted a shorted dummy's junctions twice read 0.2 pp apart; the known-answer test covers
+  that case now. Time at tt: the core bench 3.7 against 8.4 core-minutes for its four runs, a dead-input
+  self-test run 535 s against 918 s, a working one 255 s against 392 s (scratch runs side by side).
+- Result, clean-clone CI of f4eb4fb against that of 0793a13: every doubler figure at the three corners within
+  0.001 pp of duty and 0.013 dB of fin suppression, jitter within 0.004 ps, verdicts, done and counts the same.
+  Two figures moved. The mismatch row's 30 draws fall on other devices (69 draws a sample where there were
+  257), and it reads 18.5 dB (mean 33.8, sigma 5.1, least 26.6) against 21.7 dB (mean 32.5, sigma 3.6, least
+  26.4): the least draw is where it was, and more than half of the new variance comes from the six draws
+  above 40 dB, so 30 samples place mean minus three sigma only to a few dB; the row is open in
+  signoff/pending. The loop bench's input-stage margin at ss_cold reads 71.9 deg against 73.9 (fu 20.44
+  against 20.67 MHz, the same low-frequency loop gain); the netlists' device totals per net agree to 1e-5,
+  and four fingers against one with m = 4 agree in AC to every printed digit (scratch deck), so the cause is
+  not found yet. CI took 2092 s and 252 core-minutes against 4038 s and 515.
 - Also: the self-test ran on for a tester cycle after done rose. The logic holds done, fail and count from
   that edge until test_en falls (rtl/selftest.sv), so the run now ends 5 ns after done, with the levels
   settled; the dead-input run still reaches the timeout edge. At tt, 0.3 Vpp, 0.54 GHz the working and
-  stuck-high runs read the same verdicts, done 4 and counts 8 and 0.
+  stuck-high runs read the same verdicts, done 4 and counts 8 and 0. Ending 50 ns sooner, the dead-input runs
+  count fewer output-prescaler edges in CI: 26 to 35 / 7 to 13 / 20 to 40 at tt / ss_cold / ff_hot against 31
+  to 43 / 8 to 15 / 23 to 45.
 - Tried and dropped: ngspice's device bypass (`bypass=1`) took 0.87 of a self-test run's time and 0.94 of a
   doubler run's, but moved fin suppression by up to 0.8 dB at tt; a 25 ps step ceiling in the self-test
   (d_cosim stopped on "time reversal in Icarus Shim VPI" at tt in both scenarios run); no ceiling (the run
