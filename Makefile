@@ -48,7 +48,7 @@ layout: setup
 
 # The drawn core as Magic extracts it (build/extracted/insdbl_core.spice, through `signoff extract`), and the
 # same netlist with each transistor's parallel fingers as one device with m copies, which the whole macro's
-# benches simulate (signoff/insdbl.toml; scripts/merge_fingers.py says why it is exact).
+# benches simulate (signoff/insdbl.toml; scripts/merge_fingers.py says what it keeps).
 extracted: layout
 	signoff extract signoff/insdbl_core.toml insdbl_core
 	python3 scripts/merge_fingers.py build/extracted/insdbl_core.spice build/extracted/insdbl_core_merged.spice

@@ -71,6 +71,11 @@ ltri trih xtop.xcore.tri 1g
 iout 0 xtop.bufo dc 0 ac 0
 id2 0 xtop.xcore.xcmp_d2 dc 0 ac 0
 ico 0 xtop.xcore.xcmp_co dc 0 ac 0
+* With the sine off the squarer's Schmitt sits inside its hysteresis, where the operating point may find
+* its unstable middle (sb at 0.84 V at ss_cold and 1.11 V at tt in runs of this deck). Its gates load the
+* input stage's output, so the state is pinned: sb high, which gives the lower margin (0.2 to 0.5 deg
+* under sb low at the three corners).
+.nodeset v(xtop.xcore.xsq_sb)={vdd}
 
 .save v(xtop.xin.g) v(xtop.bufo) v(xtop.xcore.xcmp_cg) v(xtop.xcore.xcmp_co) v(xtop.xcore.xcmp_ref) v(xtop.xcore.xcmp_g2) v(vdd)
 .control

@@ -40,7 +40,7 @@ prescalers schematic), from the clean-clone CI of commit f4eb4fb, 2026-12-24. Ea
 | dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 |
 | dead input: output-prescaler edges (project row) | 0 | 26 to 35 (misses) | 7 to 13 (misses) | 20 to 40 (misses) |
 | start-up, worst self-biased stage to 10 mV | <= 1000 ns | 141 to 211 ns | 167 to 256 ns | 116 to 167 ns |
-| loop phase margin, worst stage | >= 60 deg | 84.2 deg | 71.9 deg | 89.6 deg |
+| loop phase margin, worst stage | >= 60 deg | 83.2 deg | 71.9 deg | 89.4 deg |
 | additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.24 ps (misses) | 1.02 ps (misses) |
 | fourth harmonic below the doubled tone | (no row) | 23.5 to 36.0 dB | 22.1 to 26.7 dB | 24.8 to 29.7 dB |
 

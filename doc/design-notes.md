@@ -333,10 +333,12 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   257), and it reads 18.5 dB (mean 33.8, sigma 5.1, least 26.6) against 21.7 dB (mean 32.5, sigma 3.6, least
   26.4): the least draw is where it was, and more than half of the new variance comes from the six draws
   above 40 dB, so 30 samples place mean minus three sigma only to a few dB; the row is open in
-  signoff/pending. The loop bench's input-stage margin at ss_cold reads 71.9 deg against 73.9 (fu 20.44
-  against 20.67 MHz, the same low-frequency loop gain); the netlists' device totals per net agree to 1e-5,
-  and four fingers against one with m = 4 agree in AC to every printed digit (scratch deck), so the cause is
-  not found yet. CI took 2092 s and 252 core-minutes against 4038 s and 515.
+  signoff/pending. The loop bench's input-stage margin at ss_cold read 71.9 deg against 73.9: its operating
+  point, with the sine off, had left the squarer's Schmitt at its unstable middle on Magic's netlist (sb 0.84
+  V) and in a stable state on the merged one (sb 1.62 V). With sb pinned by a .nodeset both netlists give
+  71.936 deg (sb high) and 72.438 deg (sb low) at ss_cold, to the last digit; the loop bench now pins sb
+  high, the lower margin at each corner (83.2 / 71.9 / 89.4 deg at tt / ss_cold / ff_hot, `signoff sim`,
+  extracted). CI took 2092 s and 252 core-minutes against 4038 s and 515.
 - Also: the self-test ran on for a tester cycle after done rose. The logic holds done, fail and count from
   that edge until test_en falls (rtl/selftest.sv), so the run now ends 5 ns after done, with the levels
   settled; the dead-input run still reaches the timeout edge. At tt, 0.3 Vpp, 0.54 GHz the working and
