@@ -25,7 +25,7 @@ clock) checks that the macro doubles.
 
 Figures from `signoff run` (`make test`) on the whole macro with the drawn core extracted (wiring
 capacitance, each transistor's parallel fingers as one device with m copies; the input stage and the
-prescalers schematic), from the clean-clone CI of commit f4eb4fb, 2026-12-24. Each row holds over 0.3 to
+prescalers schematic), from the clean-clone CI of commit 8d2fe4d, 2026-12-24. Each row holds over 0.3 to
 1.2 Vpp and 0.54 to 0.66 GHz; a range is over those four input extremes.
 
 | row | limit | tt | ss_cold | ff_hot |
@@ -101,9 +101,10 @@ Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 signoff/pending.
 
 CI prints the simulation time by bench (scripts/ci_times.py) and its wall time. The clean-clone CI of
-commit f4eb4fb (8 cores) took 2092 s; the simulations took 252 core-minutes, 151 of them in the 39 self-test
-runs, 56 in the 44 doubler runs and 26 in the core's own bench. That is over the 30 minutes and 200
-CPU-minutes that CI aims at (signoff/pending, ci_time; design notes 31 and 32).
+commit 8d2fe4d (8 cores) took 2701 s; the simulations took 323 core-minutes, 206 of them in the 39 self-test
+runs, 58 in the 44 doubler runs and 29 in the core's own bench. The same simulations took 2092 s and 252
+core-minutes in the CI of f4eb4fb. That is over the 30 minutes and 200 CPU-minutes that CI aims at
+(signoff/pending, ci_time; design notes 31 and 32).
 
 ## Files
 

@@ -320,7 +320,9 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   the estimate's own 11%).
 - Fix: `make extracted` takes Magic's netlist from `signoff extract` and scripts/merge_fingers.py writes each
   set of parallel fingers as one finger with m = mult = their number and the side's junction areas and
-  perimeters shared over them (69 devices for 257; tests/test_merge_fingers.py). signoff/insdbl.toml signs
+  perimeters shared over them (69 devices for 257; tests/test_merge_fingers.py). No two transistors of the
+  core's schematic share a model, a size and all four nets, so the pair's and the mirror's halves keep draws
+  of their own. signoff/insdbl.toml signs
   the whole macro off on that netlist (`extracted`, which signoff matches to the schematic and to Magic's
   capacitance); signoff/insdbl_core.toml keeps Magic's own. The core bench at tt on both netlists: duty
   within 0.001 pp, fin suppression within 0.04 dB, h4 within 0.01 dB (`signoff sim` on each, extracted). A
@@ -338,7 +340,8 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   V) and in a stable state on the merged one (sb 1.62 V). With sb pinned by a .nodeset both netlists give
   71.936 deg (sb high) and 72.438 deg (sb low) at ss_cold, to the last digit; the loop bench now pins sb
   high, the lower margin at each corner (83.2 / 71.9 / 89.4 deg at tt / ss_cold / ff_hot, `signoff sim`,
-  extracted). CI took 2092 s and 252 core-minutes against 4038 s and 515.
+  extracted). CI took 2092 s and 252 core-minutes against 4038 s and 515; the same simulations took 2622 s
+  and 316 in the CI of ac3b433, and with the loop bench pinned, 2701 s and 323 in that of 8d2fe4d.
 - Also: the self-test ran on for a tester cycle after done rose. The logic holds done, fail and count from
   that edge until test_en falls (rtl/selftest.sv), so the run now ends 5 ns after done, with the levels
   settled; the dead-input run still reaches the timeout edge. At tt, 0.3 Vpp, 0.54 GHz the working and
