@@ -3,22 +3,23 @@
 
 Magic writes every finger of a drawn transistor as its own device, and ngspice spends its time on each.
 Fingers of one model, one size (w, l) and the same gate, bulk and pair of source/drain nets become one
-finger with m = their number: ngspice multiplies its currents and charges by m, so the merged device is
-the fingers exactly (nf would not be: the kit then picks the model bin by the whole width). Each side's
-junction areas and perimeters are the fingers' sums shared over m. The kit's mismatch draws one sample a
+finger with m = their number: ngspice multiplies its currents and charges by m, so the merged device
+conducts as the fingers do (nf would not: one w=2 nf=4 lvt device conducts 23% less than four 0.5 um
+fingers, design notes 32). Each side's junction areas and perimeters are the fingers' sums shared over m,
+the same junction capacitance unless a finger's perimeter is under its width (the model then clamps it;
+here only shorted dummies). The kit's mismatch draws one sample a
 device with a spread of 1/sqrt(l*w*mult), so mult = m gives the spread of the fingers' independent draws
 together. Capacitors, resistors and everything else pass through unchanged.
 
     python3 scripts/merge_fingers.py IN.spice OUT.spice
 """
 import sys
-from collections import OrderedDict
 
 FETS = ("nfet", "pfet")
 
 
 def parse_params(tokens):
-    params = OrderedDict()
+    params = {}
     for tok in tokens:
         if "=" not in tok:
             raise ValueError(f"unparsed parameter {tok!r}")
@@ -29,7 +30,7 @@ def parse_params(tokens):
 
 def merge(lines):
     """Return the netlist's lines with parallel fingers merged, and the counts before and after."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     fets_in = 0
     for line in lines:
         tokens = line.split()
@@ -52,7 +53,6 @@ def merge(lines):
         key = (model, p["w"], p["l"], g, b, n1, n2)
         if key not in groups:
             groups[key] = {"name": name, "n": 0, "a": [0.0, 0.0], "p": [0.0, 0.0]}
-            order.append(key)
             out.append(("fet", key))
         grp = groups[key]
         grp["n"] += 1
@@ -77,7 +77,7 @@ def merge(lines):
         text.append(f"{grp['name']} {n1} {g} {n2} {b} {model} w={w} l={l} m={m} mult={m} "
                     f"ad={grp['a'][0] / m:.6g} as={grp['a'][1] / m:.6g} "
                     f"pd={grp['p'][0] / m:.6g} ps={grp['p'][1] / m:.6g}")
-    return text, fets_in, len(order)
+    return text, fets_in, len(groups)
 
 
 def main(argv):
