@@ -46,11 +46,12 @@ build/rtl/selftest_timeout.vvp: rtl/selftest.sv tests/selftest_timeout_tb.sv
 layout: setup
 	python3 layout/insdbl_core.py
 
-# The drawn core as Magic extracts it (build/extracted/insdbl_core.spice, through `signoff extract`), and the
-# same netlist with each transistor's parallel fingers as one device with m copies, which the whole macro's
-# benches simulate (signoff/insdbl.toml; scripts/merge_fingers.py says what it keeps).
+# The drawn core as Magic extracts it (build/extracted/insdbl_core.spice, through `signoff extract`; with
+# core_netlist empty the configuration names no netlist of its own), and the same netlist with each
+# transistor's parallel fingers as one device with m copies, which every bench simulates (signoff/*.toml;
+# scripts/merge_fingers.py says what it keeps).
 extracted: layout
-	signoff extract signoff/insdbl_core.toml insdbl_core
+	signoff extract -D core_netlist= signoff/insdbl_core.toml insdbl_core
 	python3 scripts/merge_fingers.py build/extracted/insdbl_core.spice build/extracted/insdbl_core_merged.spice
 
 # The main job: the doubler at typical over the four input extremes (no mismatch draws).
@@ -86,8 +87,8 @@ tables: setup
 clean:
 	rm -rf build
 
-# DR-7: the cold start against the doubler bench at 0.3 Vpp and 0.66 GHz at each corner, their figures side by
-# side in doc/coldstart.md (failures too). About an hour on two cores: too long for CI.
+# DR-7: the cold start (800 ns, its own two-window check) against the doubler bench at 0.3 Vpp and 0.66 GHz at
+# each corner, their figures side by side in doc/coldstart.md (failures too). Outside CI.
 COLDSTART_CORNERS ?= tt,ss_cold,ff_hot
 COLDSTART_RECORD ?= doc/coldstart.md
 COLDSTART_OUT ?= build/signoff/coldstart

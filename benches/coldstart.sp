@@ -1,11 +1,12 @@
 insdbl coldstart: the doubler bench from its own operating point, without .ic
 * The doubler bench (benches/doubler.sp) but for two changes. There is no .ic,
 * so the run starts from the DC operating point with the sine at 0 V, where
-* the squarer rests at a rail and tri and ref start near it (about 9 R2 C2 to
-* settle from cold). The run is 400 ns, and the figures are taken over the
-* same window lengths at its end: the harmonic extractor over the last 60 ns
-* (post: harmonics.py --from 340e-9), supply power over the whole input
-* periods in the last 40 ns. `make coldstart` runs both benches side by side.
+* the squarer rests at a rail and tri and ref start near it. The run is
+* 800 ns, some eight times the slowest mode of the level shift (Cx with the
+* divider behind vb, about 95 ns), and the harmonic extractor compares two
+* windows over its last 30 ns as the doubler bench does (post: harmonics.py
+* --from 770e-9 --windows 2); supply power over the whole input periods in
+* the last 40 ns. `make coldstart` runs both benches side by side.
 .param vin_pp=0.6 fin=6e8
 .include ../cells/insdbl_top.spice
 
@@ -28,10 +29,11 @@ xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps
 cci8 clk_in8 0 2f
 cco8 clk_out8 0 2f
 
-* Points are kept from 300 ns on only (tstart; the integration runs from 0).
+* Points are kept from 740 ns on only (tstart; the integration runs from 0).
 * KLU: a third faster than Sparse 1.3 on the extracted core, same figures.
+* Step ceiling 10 ps, as in the doubler bench.
 .options klu
-.tran 1p 400n 300n 4p
+.tran 1p 800n 740n 10p
 .csparam fin_c={fin}
 .save v(lo_out) i(vdd) v(vdd)
 .control
@@ -39,9 +41,9 @@ set wr_singlescale
 set wr_vecnames
 run
 * supply power over the whole input periods in the last 40 ns, as the doubler bench
-let t_from = 400e-9 - floor(40e-9*fin_c)/fin_c
-meas tran iavg avg i(vdd) from=$&t_from to=400n
-meas tran vavg avg v(vdd) from=$&t_from to=400n
+let t_from = 800e-9 - floor(40e-9*fin_c)/fin_c
+meas tran iavg avg i(vdd) from=$&t_from to=800n
+meas tran vavg avg v(vdd) from=$&t_from to=800n
 let supply_mw = -1000*iavg*vavg
 echo "supply_mw = $&supply_mw"
 wrdata lo_out.txt v(lo_out)

@@ -1,6 +1,6 @@
 insdbl core: the drawn core from the input stage into the 50 fF load, test logic idle
-* Prints duty_pct, ratio, fin_suppression_db and h4_suppression_db (the
-* harmonic extractor, the bench's post script).
+* Prints duty_pct, ratio, fin_suppression_db, h4_suppression_db, e_r_ps, e_f_ps and the settling
+* figures (the harmonic extractor, the bench's post script, over two windows).
 .param vin_pp=0.6 fin=6e8
 .include ../cells/insdbl_inbuf.spice
 .include ../cells/insdbl_core.spice
@@ -9,8 +9,9 @@ insdbl core: the drawn core from the input stage into the 50 fF load, test logic
 * Supply; the load inverter has its own supply.
 vdd vdd 0 {vdd}
 vload vddl 0 {vdd}
-* LO: a sine of vin_pp open-circuit behind 50 ohm.
-vsrc src 0 sin(0 {vin_pp/2} {fin})
+* LO: a sine of vin_pp open-circuit behind 50 ohm, from the doubler bench's starting phase.
+.param phase={360*(0.78 + 0.2e-9*fin)}
+vsrc src 0 sin(0 {vin_pp/2} {fin} 0 0 {phase})
 rsrc src rf_in 50
 ibias vdd ibias 20u
 vten test_en 0 0
@@ -28,14 +29,15 @@ cco8 clk_out8 0 2f
 xln lo_b lo_out 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps=44.58 pd=44.58
 
-* Start from the settled bias of the slow nodes, as the doubler bench does: Cc's gate node and the triangle
-* near VDD/2; the comparator's level shift, reference and AC-coupled gate from the operating point.
-.ic v(xin.g)={vdd/2} v(bufo)={vdd/2} v(xcore.tri)={vdd/2}
+* Slow nodes near their running values, as in the doubler bench: Cc's gate node at the input stage's
+* bias plus the sine's value at t = 0, the triangle at VDD/2; the level shift, the reference and the
+* decision stage's gate from the operating point. The run is 140 ns, the two windows over its last 30 ns.
+.ic v(xin.g)={vdd/2 + vin_pp/2*sin(phase*3.14159265/180)} v(xcore.tri)={vdd/2}
 
 * Step ceiling 10 ps: the edges are placed by the truncation-error control, not by the ceiling.
 * Against 4 ps it moves duty by up to 0.15 pp and fin suppression by up to 0.34 dB, in half to two
 * thirds of the time (design notes 31).
-.tran 1p 80n 0 10p
+.tran 1p 140n 0 10p
 .save v(lo_out)
 .control
 set wr_singlescale

@@ -1,42 +1,28 @@
-insdbl_div8 bench: q at fclk/8, and the idle supply current with en low
+insdbl_div8 bench: q at fclk/8, the idle supply current with en low, and q still while its clock is held
 * The cell runs from vdd; the bench's own driver and load run from vbench, so i(vdd) is the cell's current.
 * clk: a pulse with 50 ps edges through a kit inverter (Wn 4 um, Wp 10 um, the size of an output inverter
 * that drives lo_out), loaded by 50 fF as lo_out is. en: a pulse with 1 ns edges.
-* Timeline: 0-21 ns en low, clk still (high): idle_ua, the cell's vdd current averaged over 1-21 ns (leakage
-* alone; with clk running, the charge its edges couple in and out of vdd leaves a numerical residue of either
-* sign, larger than the leakage at ss_cold). 21-23 ns: clk runs with en low, and q must stay low.
-* 23 ns: en rises. fq_ratio: fclk over q's frequency over the last 16 q periods (8 for a working divider, 0 if
-* q has no 17 rising edges there). fmax_ok: 1 when fq_ratio is 8 within 0.5% and q stayed low while en was
-* low. start_cycles: clk periods from en crossing VDD/2 to q's first rising edge.
-* Second transient (the dead input): the same timeline, but clk stops 4 q periods after en rises (in a low
-* part of the clock pulse, so clk is held high: a Schmitt trigger's output on a dead LO), stays high for
-* 500 ns, then falls (50 ps edge) and stays low for 500 ns, en high throughout. stuck_moves: q's crossings
-* of VDD/2 from 3 ns after the stop (the last clock edge has long passed through the three stages) to the
-* end; 0 for a prescaler that a stopped clock leaves still. q_held: q's level (1 high, 0 low) over the
-* window's first ns, which names the divider's state that the check held. Step at most 100 ps: the floating-node
-* toggling seen without keepers has ns-scale edges.
 
 .param fclk=1.72e9
 .param tper={1/fclk}
 .param ten=23n
 .param tck0=21n
-* clock stop: 1 s (never) in the first transient; the second sets it by alterparam
-.param tstopck=1
-.param tlowck={tstopck+500n}
+* clock: npulse pulses (0 for no end), then held high; held low from tlowck (1 s is never)
+.param npulse=0
+.param tlowck=1
 .csparam fclk={fclk}
 .csparam ten={ten}
 .csparam vddv={vdd}
-.csparam tstopck={tstopck}
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* clock: 50 ps edges into a kit inverter, 50 fF on lo_out as in the macro. The bench's gate: cks is the
-* pulse while g is 1; from tstopck cks is 0 (clk held high), from tlowck it is vdd (clk held low).
-vck ckp 0 pulse(0 {vdd} {tck0} 50p 50p {tper/2-50p} {tper})
-vg g 0 pwl(0 1 {tstopck} 1 {tstopck+50p} 0)
+* clock: 50 ps edges into a kit inverter, 50 fF on lo_out as in the macro. After its last pulse cks is 0
+* (clk held high), and from tlowck it is vdd (clk held low). A pulse that ran on behind a gate would place
+* a breakpoint at each of its edges and hold the step short through the holds.
+vck ckp 0 pulse(0 {vdd} {tck0} 50p 50p {tper/2-50p} {tper} {npulse})
 vh h 0 pwl(0 0 {tlowck} 0 {tlowck+50p} {vdd})
-bcks cks 0 v = v(ckp) * v(g) + v(h)
+bcks cks 0 v = v(ckp) + v(h)
 XMdn clk cks 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMdp clk cks vbench vbench sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 clo clk 0 50f
@@ -54,10 +40,18 @@ cq q 0 3f
 .control
 set num_threads=1
 let tper = 1/fclk
-* idle window: 20 ns, ending where the clock starts
+
+* First transient. 0-21 ns en low, clk still (high): idle_ua, the cell's vdd current over 1-21 ns. With clk
+* running, the charge its edges couple in and out of vdd leaves a numerical residue of either sign, larger
+* than the leakage at ss_cold, so the window ends where the clock starts. 21-23 ns: clk runs with en low,
+* and q must stay low. 23 ns: en rises.
+* fq_ratio: fclk over q's frequency over the last 16 q periods (8 for a working divider, 0 if q has no 17
+* rising edges there). fmax_ok: 1 when fq_ratio is 8 within 0.5% and q stayed low while en was low.
+* start_cycles: clk periods from en crossing VDD/2 to q's first rising edge.
 let ti0 = 1e-9
 let ti1 = 21e-9
-* run: en, then 3 q periods to start and 17.5 q periods to count in
+
+* en, then 3 q periods to start and 17.5 q periods to count in
 let tqp = 8 * tper
 let tstop = ten + 1e-9 + 20.5 * tqp
 let tw0 = tstop - 17.5 * tqp
@@ -94,26 +88,87 @@ print fmax_ok
 print fq_ratio
 print start_cycles
 
-* --- second transient: the clock stops 4 q periods after en, held high 500 ns, then low 500 ns ---
-let tstop_ck = ten + 1e-9 + 4 * tqp + 0.75 * tper
-alterparam tstopck = $&tstop_ck
+* Hold transients: the states that a dead input leaves. Each counts q's crossings of VDD/2 in its window,
+* and stuck_moves is their total. Steps of up to 1 ns: nothing switches there, and a node that drifts or
+* toggles brings the truncation-error control down to its own edges.
+
+* stop a: 34 rising edges, then clk held high 500 ns and low 500 ns. The clock starts 1 ns after en has
+* risen, so that its first rising edge is the first one counted: a clock edge met by en's ramp gets through
+* or not by the cell's speed. The window opens 3 ns after the last edge, once it has passed the three
+* stages. q_held_a: q's level (1 high, 0 low) over the window's first ns.
+let t_ck = ten + 2e-9
+let t_low = t_ck + 33.75 * tper + 500e-9
+let t_end = t_low + 500e-9
+alterparam tck0 = $&t_ck
+alterparam npulse = 34
+alterparam tlowck = $&t_low
 reset
-let tend = tstop_ck + 1e-6
 save v(q)
-tran 10p $&tend 0 100p
-* a new plot: the window's times again, from the deck's parameters
+tran 10p $&t_end 0 1n
 let half = vddv / 2
-let tw_s = tstopck + 3e-9
-let tend = tstopck + 1e-6
+let tw = ten + 2e-9 + 33.5 / fclk + 3e-9
 let n = length(time)
 let q_hi = v(q) gt half
-let t_s = time[1, n - 1]
-let moves = (q_hi[1, n - 1] ne q_hi[0, n - 2]) * (t_s gt tw_s)
-let stuck_moves = floor(mean(moves) * (n - 1) + 0.5)
-* q's level over the window's first ns
-let w1 = (time gt tw_s) * (time lt tw_s + 1e-9)
-let q_held = (mean(q_hi * w1) / mean(w1)) gt 0.5
+let crossed = (q_hi[1, n - 1] ne q_hi[0, n - 2]) * (time[1, n - 1] gt tw)
+let moves_stop_a = floor(mean(crossed) * (n - 1) + 0.5)
+let first_ns = (time gt tw) * (time lt tw + 1e-9)
+let q_held_a = (mean(q_hi * first_ns) / mean(first_ns)) gt 0.5
+print moves_stop_a
+print q_held_a
+set stop_a = "$&moves_stop_a"
+
+* stop b: the same after 39 edges, where every stage's output is the complement of its level in stop a,
+* so that each output is held at both levels
+let t_low = ten + 2e-9 + 38.75 / fclk + 500e-9
+let t_end = t_low + 500e-9
+alterparam npulse = 39
+alterparam tlowck = $&t_low
+reset
+save v(q)
+tran 10p $&t_end 0 1n
+let half = vddv / 2
+let tw = ten + 2e-9 + 38.5 / fclk + 3e-9
+let n = length(time)
+let q_hi = v(q) gt half
+let crossed = (q_hi[1, n - 1] ne q_hi[0, n - 2]) * (time[1, n - 1] gt tw)
+let moves_stop_b = floor(mean(crossed) * (n - 1) + 0.5)
+let first_ns = (time gt tw) * (time lt tw + 1e-9)
+let q_held_b = (mean(q_hi * first_ns) / mean(first_ns)) gt 0.5
+print moves_stop_b
+print q_held_b
+set stop_b = "$&moves_stop_b"
+
+* en rising while the clock never runs and is held high; 500 ns later clk falls and stays low 500 ns
+let t_low = ten + 501e-9
+let t_end = t_low + 500e-9
+alterparam tck0 = 1
+alterparam npulse = 0
+alterparam tlowck = $&t_low
+reset
+save v(q)
+tran 10p $&t_end 0 1n
+let half = vddv / 2
+let n = length(time)
+let q_hi = v(q) gt half
+let crossed = (q_hi[1, n - 1] ne q_hi[0, n - 2]) * (time[1, n - 1] gt ten)
+let moves_en_high = floor(mean(crossed) * (n - 1) + 0.5)
+print moves_en_high
+set en_high = "$&moves_en_high"
+
+* en rising while clk is held low from 1 ns, then 500 ns
+let t_end = ten + 501e-9
+alterparam tlowck = 1e-9
+reset
+save v(q)
+tran 10p $&t_end 0 1n
+let half = vddv / 2
+let n = length(time)
+let q_hi = v(q) gt half
+let crossed = (q_hi[1, n - 1] ne q_hi[0, n - 2]) * (time[1, n - 1] gt ten)
+let moves_en_low = floor(mean(crossed) * (n - 1) + 0.5)
+print moves_en_low
+
+let stuck_moves = $stop_a + $stop_b + $en_high + moves_en_low
 print stuck_moves
-print q_held
 .endc
 .end

@@ -1,6 +1,6 @@
 insdbl doubler: the macro from a 50 ohm sine into a 50 fF load inverter, test logic idle
-* Prints ratio, duty_pct, fin_suppression_db, h4_suppression_db (from the
-* harmonic extractor, the bench's post script) and supply_mw (here).
+* Prints ratio, duty_pct, fin_suppression_db, h4_suppression_db, e_r_ps, e_f_ps and the settling
+* figures (the harmonic extractor, the bench's post script, over two windows) and supply_mw (here).
 .param vin_pp=0.6 fin=6e8
 .include ../cells/insdbl_top.spice
 
@@ -9,10 +9,11 @@ insdbl doubler: the macro from a 50 ohm sine into a 50 fF load inverter, test lo
 vdd vdd 0 {vdd}
 vload vddl 0 {vdd}
 * LO: a sine of vin_pp open-circuit behind 50 ohm.
-* The sine starts at the phase at which the triangle crosses its mean (a quarter period, less the
-* integrator's own lag, after the squared input's edge, which comes about 0.2 ns after the sine's rising
-* zero crossing), so that the .ic below puts every slow node near its running value.
-.param phase={360*(0.23 + 0.2e-9*fin)}
+* The sine starts where the input has been below the input stage's bias for a while and the squared
+* input has already fallen (about 0.55 of a period after the squared input's rising edge): there the
+* operating point agrees with the running circuit, whose squarer lags its input by about a third of a
+* period, so the start kicks the slow nodes least.
+.param phase={360*(0.78 + 0.2e-9*fin)}
 vsrc src 0 sin(0 {vin_pp/2} {fin} 0 0 {phase})
 rsrc src rf_in 50
 * Bias reference: 20 uA from vdd, sunk by the macro.
@@ -28,9 +29,10 @@ xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps
 cci8 clk_in8 0 2f
 cco8 clk_out8 0 2f
 
-* Start from the settled bias of the slow nodes: the triangle at its mean, Cc's gate node at the input
-* stage's bias plus the sine's value at t = 0. The comparator's level shift, reference and AC-coupled gate
-* take their bias from the operating point.
+* Slow nodes near their running values: Cc's gate node at the input stage's bias plus the sine's value
+* at t = 0, the triangle at VDD/2; the level shift, the reference and the decision stage's gate from the
+* operating point. What is left settles with the input stage's and the decision stage's bias loops
+* (15 to 60 ns), so the run is 140 ns and the extractor compares two windows over its last 30 ns.
 .ic v(xtop.xin.g)={vdd/2 + vin_pp/2*sin(phase*3.14159265/180)} v(xtop.xcore.tri)={vdd/2}
 
 * KLU: a third faster than Sparse 1.3 on the extracted core, same figures.
@@ -38,7 +40,7 @@ cco8 clk_out8 0 2f
 * Step ceiling 10 ps: the edges are placed by the truncation-error control, not by the ceiling.
 * Against 4 ps it moves duty by up to 0.15 pp and fin suppression by up to 0.34 dB, in half to two
 * thirds of the time (design notes 31).
-.tran 1p 80n 0 10p
+.tran 1p 140n 0 10p
 .csparam fin_c={fin}
 .save v(lo_out) i(vdd) v(vdd)
 .control
@@ -48,9 +50,9 @@ run
 * Supply power over the whole input periods that fit in the last 40 ns (21 at
 * 0.54 GHz, 26 at 0.66 GHz), every current from vdd, the 20 uA reference
 * included.
-let t_from = 80e-9 - floor(40e-9*fin_c)/fin_c
-meas tran iavg avg i(vdd) from=$&t_from to=80n
-meas tran vavg avg v(vdd) from=$&t_from to=80n
+let t_from = 140e-9 - floor(40e-9*fin_c)/fin_c
+meas tran iavg avg i(vdd) from=$&t_from to=140n
+meas tran vavg avg v(vdd) from=$&t_from to=140n
 let supply_mw = -1000*iavg*vavg
 echo "supply_mw = $&supply_mw"
 wrdata lo_out.txt v(lo_out)

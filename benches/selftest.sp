@@ -28,8 +28,9 @@ ibias vdd ibias 20u
 * 0.3 Vpp) and 1 mV rms of gaussian noise, new every 50 ps. The noise comes from trrandom in series,
 * which repeats with ngspice's seed (trnoise does not; a current source's trrandom keeps its first
 * value in this ngspice). Its steps start 7.3 ps off the whole-ns grid of the tester's edges.
-* The sine starts at the doubler bench's phase, where the triangle crosses its mean (see the .ic below).
-.param phase={360*(0.23 + 0.2e-9*fin)}
+* The sine starts at the doubler bench's phase, where the operating point agrees with the running
+* circuit (see the .ic below).
+.param phase={360*(0.78 + 0.2e-9*fin)}
 vrf rf_sin 0 dc 0 sin(0 {scenario == 1 ? 5m : vin_pp/2} {fin} 0 0 {phase})
 vnoise rf_src rf_sin dc 0 trrandom(2 {scenario == 1 ? 50p : 1u} 7.3p {scenario == 1 ? 1m : 0} 0)
 rrf rf_src rf_in 50

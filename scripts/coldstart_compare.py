@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """The doubler's cold start against its .ic start: both benches at the same corner and input, side by side.
 
-One `signoff sim` of the benches coldstart (400 ns from the operating point, no .ic) and doubler (80 ns from
-the .ic on the slow nodes) at each corner, at 0.3 Vpp and 0.66 GHz, without mismatch. The figures are read from
+One `signoff sim` of the benches coldstart (800 ns from the operating point, no .ic) and doubler (140 ns from
+the .ic on the slow nodes) at each corner, at 0.3 Vpp and 0.66 GHz, without mismatch. Both benches' harmonic
+extractor compares two windows back to back at the run's end; the table gives each bench's own settling
+figures beside the others. The alternate-edge errors are signed against the first edge of each run's window,
+which falls at another input phase in the two benches, so the table compares their magnitudes. The figures are read from
 the lines that signoff sim prints for each run (`BENCH CORNER k=v ...: name=value, ...`). The table (markdown)
 goes to stdout and, with --record, to a file, failures too: a figure that a run did not print is written as
 "missing" and the script exits with 1. Rows that the doubler's figures miss are signoff's to judge, not this
@@ -16,7 +19,9 @@ import re
 import subprocess
 import sys
 
-FIGURES = ("ratio", "duty_pct", "fin_suppression_db", "h4_suppression_db", "supply_mw")
+FIGURES = ("ratio", "duty_pct", "fin_suppression_db", "h4_suppression_db", "e_r_ps", "e_f_ps", "settle_duty_pp",
+           "settle_e_r_ps", "settle_e_f_ps", "supply_mw")
+MAGNITUDES = ("e_r_ps", "e_f_ps")
 BENCHES = ("coldstart", "doubler")
 CONFIG = "signoff/insdbl.toml"
 VIN_PP = "0.3"
@@ -69,8 +74,10 @@ def netlists(out):
 
 def table(runs, corners, tags):
     lines = [
-        f"Cold start (benches/coldstart.sp, 400 ns from the operating point, figures over its last 60 ns) against",
-        f"the doubler bench (80 ns from its .ic) at {VIN_PP} Vpp and {float(FIN) / 1e9:.2f} GHz, no mismatch; "
+        f"Cold start (benches/coldstart.sp, 800 ns from the operating point, two windows over its last 30 ns) against",
+        f"the doubler bench (140 ns from its .ic, two windows over its last 30 ns) at {VIN_PP} Vpp and "
+        f"{float(FIN) / 1e9:.2f} GHz, no mismatch; figures of the later window, settle_* the change between the "
+        f"two, e_r_ps and e_f_ps as magnitudes; "
         f"{' and '.join(tags) if tags else 'netlist not reported'}; run by `make coldstart` "
         f"(scripts/coldstart_compare.py).",
         "",
@@ -82,10 +89,13 @@ def table(runs, corners, tags):
         for name in FIGURES:
             cold = runs.get(("coldstart", corner), {}).get(name)
             warm = runs.get(("doubler", corner), {}).get(name)
+            if name in MAGNITUDES:
+                cold, warm = (abs(x) if x is not None else None for x in (cold, warm))
             missing += (cold is None) + (warm is None)
             diff = f"{cold - warm:+.4g}" if cold is not None and warm is not None else "-"
             cells = [f"{x:.5g}" if x is not None else "missing" for x in (cold, warm)]
-            lines.append(f"| {corner} | {name} | {cells[0]} | {cells[1]} | {diff} |")
+            label = f"{name} (magnitude)" if name in MAGNITUDES else name
+            lines.append(f"| {corner} | {label} | {cells[0]} | {cells[1]} | {diff} |")
     return "\n".join(lines) + "\n", missing
 
 

@@ -12,7 +12,10 @@ time in s, values in V, at ngspice's adaptive (non-uniform) time steps. The firs
 used unless --column names another.
 
 Window: the largest whole number N of input periods T = 1/fin between --from and the last time sample, aligned
-to END at the last sample, N >= 8.
+to END at the last sample, N >= 8. With --windows 2 the span is 2 N whole input periods ending at the last
+sample, N = floor((t_end - from) / 2 T) >= 8, cut into an earlier and a later window of N periods each. Each
+window is measured on its own exactly as the single window is, and the figures printed are the later window's,
+followed by the settling figures that compare the two.
 
 Figures, one a line as `name = number`:
 
@@ -21,6 +24,14 @@ Figures, one a line as `name = number`:
                         the window counts as one cycle of a periodic waveform (see duty())
     fin_suppression_db  20 log10(|C(2 fin)| / |C(fin)|): the doubled tone over the input-frequency component
     h4_suppression_db   20 log10(|C(2 fin)| / |C(4 fin)|): the doubled tone over the fourth input harmonic
+    e_r_ps              spacing error of alternate rising edges, in ps, signed (see below)
+    e_f_ps              spacing error of alternate falling edges, in ps, signed
+
+and with --windows 2 also
+
+    settle_duty_pp      |duty_pct(later) - duty_pct(earlier)|, in percentage points
+    settle_e_r_ps       |e_r(later) - e_r(earlier)|, in ps
+    settle_e_f_ps       |e_f(later) - e_f(earlier)|, in ps
 
 Edges are the crossings of the threshold vth (default VDD/2 from $SIGNOFF_VDD, else the midpoint of the
 waveform's minimum and maximum in the window), placed by linear interpolation between samples; no hysteresis,
@@ -35,8 +46,27 @@ difference dw between the widths of alternate pulses, made by edges of one kind 
 comparator's edge is at the same end of every pulse), |C(fin)| / |C(2 fin)| = pi dw / T; so at 0.66 GHz the
 floor stands for dw = T 1e-5 / pi = 4.8 fs, while 1 ps reads 53.7 dB (the tests check both sides).
 
-Errors (unreadable, empty, truncated or garbled file, time going backwards, fewer than 8 whole input periods,
-no edges, no fin) print one line `harmonics: error: ...` on stderr and exit with code 2; no figure is printed.
+Alternate edges: in the XOR doubler each output pulse runs from a direct-path edge to a comparator-path edge, so
+lo_out's rising edges come from one path and its falling edges from the other. Rising edges are sorted into two
+classes by their phase against the anchor, the first rising edge of the span: class A lies within T/4 of the
+anchor plus a whole number of input periods, class B is the rest. e_r is the mean, over the class-A edges whose
+next rising edge is in the window, of that spacing minus T/2, which is half the difference of the two spacings
+between consecutive rising edges. e_f is found alike from the falling edges, with the first falling edge of the
+span as their anchor. The sign is relative to the anchor, so a span that opens on the other pulse reads the
+opposite sign. With --windows 2 both windows use the anchors of the earlier window, so an edge drifting across
+the later window's start cannot flip a sign. Rising and falling edges sit about a quarter input period apart, so
+their fin components are in quadrature: |C(fin)| / |C(2 fin)| = pi sqrt(e_r^2 + e_f^2) / T at 50% duty.
+
+The edges of one kind pair when, counted in input periods from their anchor, they run A, B, A, B, ... with none
+missing or doubled, and number 2 N give or take one (an edge drifting across an end of the window). Where the
+rising or the falling edges of the window do not pair (a square at fin, a missing pulse, a glitch, an error
+beyond T/4), neither e_r_ps nor e_f_ps is printed. With --windows 2 that holds for the later window, and
+settle_e_r_ps and settle_e_f_ps are printed only where both windows pair. The other figures do not change; the
+ratio row catches such a waveform.
+
+Errors (unreadable, empty, truncated or garbled file, time going backwards, fewer than 8 whole input periods
+in a window, no edges, no fin) print one line `harmonics: error: ...` on stderr and exit with code 2; no figure
+is printed.
 """
 
 import argparse
@@ -137,22 +167,36 @@ def read_wrdata(path, column=None):
 # Window, edges, Fourier coefficients
 
 
-def window(t, v, fin, t_from):
-    """Cut (t, v) to the last N whole input periods after t_from; return (t, v, N), the first sample interpolated."""
+def windows(t, v, fin, t_from, count=1):
+    """Cut (t, v) into `count` back-to-back windows of N whole input periods, the last ending at the last sample.
+
+    N is the largest number that fits between t_from and the last sample, at least MIN_PERIODS. Returns
+    ([(t, v), ...], N), earliest window first, each window's end samples interpolated.
+    """
     period = 1.0 / fin
     t_end = t[-1]
     start_limit = max(t_from, t[0])
     if start_limit >= t_end:
         raise ExtractError(f"the waveform ends at {t_end:.6g} s, before the window's start {start_limit:.6g} s")
-    periods = math.floor((t_end - start_limit) / period * (1 + 1e-12))
+    periods = math.floor((t_end - start_limit) / (count * period) * (1 + 1e-12))
     if periods < MIN_PERIODS:
-        raise ExtractError(f"only {periods} whole input period(s) of {period:.6g} s between {start_limit:.6g} s "
-                           f"and the last sample at {t_end:.6g} s; {MIN_PERIODS} needed")
-    t_start = max(t_end - periods * period, t[0])
-    inside = t > t_start
-    t_win = np.concatenate(([t_start], t[inside]))
-    v_win = np.concatenate(([np.interp(t_start, t, v)], v[inside]))
-    return t_win, v_win, periods
+        each = "" if count == 1 else f" in each of {count} windows"
+        raise ExtractError(f"only {periods} whole input period(s) of {period:.6g} s{each} between "
+                           f"{start_limit:.6g} s and the last sample at {t_end:.6g} s; {MIN_PERIODS} needed")
+    bounds = [t_end - (count - k) * periods * period for k in range(count)] + [t_end]
+    bounds[0] = max(bounds[0], t[0])
+    pieces = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        inside = (t > start) & (t < end)
+        pieces.append((np.concatenate(([start], t[inside], [end])),
+                       np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]))))
+    return pieces, periods
+
+
+def window(t, v, fin, t_from):
+    """Cut (t, v) to the last N whole input periods after t_from; return (t, v, N), the first sample interpolated."""
+    (piece,), periods = windows(t, v, fin, t_from)
+    return (*piece, periods)
 
 
 def crossings(t, v, vth):
@@ -187,6 +231,25 @@ def duty(t_win, v_win, vth, rising, falling):
     return float(np.mean((fall - start) / (end - start)))
 
 
+def alternate_error(edges, anchor, period, periods):
+    """Mean spacing from a class-A edge to the next edge of its kind, minus T/2; None where the edges do not pair.
+
+    Each edge gets a slot counted in half input periods from the anchor (2 m for class A, 2 m + 1 for class B),
+    and the edges pair when the slots rise by exactly one from edge to edge. Then the edge after a class-A edge
+    is its own period's class-B edge, and the mean runs over the pairs that the window holds whole.
+    """
+    if anchor is None or abs(len(edges) - 2 * periods) > 1:
+        return None
+    phase = (edges - anchor) / period
+    nearest = np.round(phase)
+    first = np.abs(phase - nearest) <= 0.25
+    slot = np.where(first, 2 * nearest, 2 * np.floor(phase) + 1)
+    if np.any(np.diff(slot) != 1):
+        return None
+    pairs = np.flatnonzero(first[:-1])
+    return float(np.mean(edges[pairs + 1] - edges[pairs])) - 0.5 * period
+
+
 def fourier(t, v, freqs):
     """(1/W) integral over [t0, t_end] of v(t) exp(-j 2 pi f t) dt for the piecewise-linear v through the samples.
 
@@ -219,9 +282,8 @@ def suppression_db(tone, spur, zero):
     return min(max(20 * math.log10(tone / spur), -FLOOR_DB), FLOOR_DB)
 
 
-def extract(t, v, fin, t_from=DEFAULT_FROM, vth=None):
-    """Return the figures {name: value} of the waveform (t, v) with input frequency fin."""
-    t_win, v_win, periods = window(t, v, fin, t_from)
+def measure(t_win, v_win, fin, periods, vth=None):
+    """Return the figures {name: value} of one window (ratio, duty and both suppressions) and its edges."""
     low, high = float(np.min(v_win)), float(np.max(v_win))
     if vth is None:
         vth = 0.5 * (low + high)
@@ -231,12 +293,44 @@ def extract(t, v, fin, t_from=DEFAULT_FROM, vth=None):
                            f"in the window ({low:.6g} to {high:.6g} V)")
     c1, c2, c4 = fourier(t_win, v_win, [fin, 2 * fin, 4 * fin])
     zero = ZERO_REL * (high - low)
-    return {
+    figures = {
         "ratio": len(rising) / periods,
         "duty_pct": 100 * duty(t_win, v_win, vth, rising, falling),
         "fin_suppression_db": suppression_db(c2, c1, zero),
         "h4_suppression_db": suppression_db(c2, c4, zero),
     }
+    return figures, (rising, falling)
+
+
+def extract(t, v, fin, t_from=DEFAULT_FROM, vth=None, count=1):
+    """Return the figures {name: value} of the waveform (t, v) with input frequency fin, over `count` windows."""
+    pieces, periods = windows(t, v, fin, t_from, count)
+    measured = []
+    for index, (t_win, v_win) in enumerate(pieces):
+        try:
+            measured.append(measure(t_win, v_win, fin, periods, vth))
+        except ExtractError as error:
+            if count == 1:
+                raise
+            which = "later" if index == count - 1 else "earlier"
+            raise ExtractError(f"{which} window from {t_win[0]:.6g} s: {error}") from None
+
+    # anchors from the earliest window
+    anchors = [edges[0] if len(edges) else None for edges in measured[0][1]]
+    errors = []
+    for _, edges in measured:
+        pair = [alternate_error(e, anchor, 1.0 / fin, periods) for e, anchor in zip(edges, anchors)]
+        errors.append(None if None in pair else pair)
+
+    figures = dict(measured[-1][0])
+    if errors[-1] is not None:
+        figures["e_r_ps"], figures["e_f_ps"] = (1e12 * e for e in errors[-1])
+    if count > 1:
+        figures["settle_duty_pp"] = abs(measured[-1][0]["duty_pct"] - measured[0][0]["duty_pct"])
+        if errors[0] is not None and errors[-1] is not None:
+            figures["settle_e_r_ps"], figures["settle_e_f_ps"] = (
+                1e12 * abs(later - earlier) for later, earlier in zip(errors[-1], errors[0]))
+    return figures
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -261,9 +355,11 @@ def _number(text, what, positive=False):
 def main(argv=None):
     parser = _Parser(
         prog="harmonics",
-        description="Print ratio, duty_pct, fin_suppression_db and h4_suppression_db of an ngspice wrdata "
-                    "waveform (time v(lo_out)). Both dB figures are clipped to +-%g dB (FLOOR_DB): equal pulses "
-                    "print %g. Errors: one line on stderr, exit code 2." % (FLOOR_DB, FLOOR_DB))
+        description="Print ratio, duty_pct, fin_suppression_db, h4_suppression_db, e_r_ps and e_f_ps of an "
+                    "ngspice wrdata waveform (time v(lo_out)). Both dB figures are clipped to +-%g dB (FLOOR_DB): "
+                    "equal pulses print %g. e_r_ps and e_f_ps are the signed spacing errors of alternate rising "
+                    "and of alternate falling edges, against the span's first edge of each kind, and are left out "
+                    "where the edges do not pair. Errors: one line on stderr, exit code 2." % (FLOOR_DB, FLOOR_DB))
     parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/%s)" % DEFAULT_FILE)
     parser.add_argument("--fin", help="input frequency in Hz (default: $SIGNOFF_FIN)")
     parser.add_argument("--from", dest="t_from", default=str(DEFAULT_FROM),
@@ -272,6 +368,11 @@ def main(argv=None):
     parser.add_argument("--vth", help="edge threshold in V (default: $SIGNOFF_VDD / 2, else the midpoint of the "
                                       "waveform's minimum and maximum in the window)")
     parser.add_argument("--column", help="vector name to read (default: the first column after time)")
+    parser.add_argument("--windows", choices=["1", "2"], default="1",
+                        help="1 (default): one window. 2: two back-to-back windows of N >= %d whole input periods "
+                             "each, ending at the last sample; the later window's figures are printed, then "
+                             "settle_duty_pp, settle_e_r_ps and settle_e_f_ps, the differences between the two "
+                             "windows (the settle_e figures only where both windows' edges pair)" % MIN_PERIODS)
     try:
         args = parser.parse_args(argv)
         if args.file is None:
@@ -294,7 +395,7 @@ def main(argv=None):
         else:
             vth = None
         t, v = read_wrdata(args.file, args.column)
-        figures = extract(t, v, fin, t_from, vth)
+        figures = extract(t, v, fin, t_from, vth, int(args.windows))
     except ExtractError as error:
         print(f"harmonics: error: {error}", file=sys.stderr)
         return 2

@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "harmonics.py"
 FIN = 6.6e8  # Hz, the top of the input band, where a given dw weighs most
 T = 1 / FIN
-NAMES = ["ratio", "duty_pct", "fin_suppression_db", "h4_suppression_db"]
+BASE = ["ratio", "duty_pct", "fin_suppression_db", "h4_suppression_db"]  # printed whether or not the edges pair
+NAMES = BASE + ["e_r_ps", "e_f_ps"]
 LINE = re.compile(r"([a-z0-9_]+) = (-?\d+(?:\.\d*)?(?:e[+-]\d+)?)")
 
 
@@ -54,9 +55,9 @@ class Result:
     def __getitem__(self, name):
         return self.figures[name]
 
-    def ok(self):
+    def ok(self, names=NAMES):
         assert self.code == 0 and self.err == "", self.err
-        assert list(self.figures) == NAMES
+        assert list(self.figures) == names
         return self
 
     def failed(self, words):
@@ -124,7 +125,7 @@ def test_square_at_fin_has_no_doubled_tone(tmp_path, run):
     """A 50% square at fin (no doubling): ratio 1, C(2 fin) = 0, so both suppressions read -FLOOR_DB."""
     pulses = mc.periodic_pulses(T, [(0.1 * T, 0.6 * T)], stop(12))
     path = mc.write_wrdata(tmp_path / "sq.txt", *mc.trapezoid(pulses, stop(12)))
-    result = run(path, "--fin", FIN).ok()
+    result = run(path, "--fin", FIN).ok(BASE)
     assert result["ratio"] == 1
     assert result["duty_pct"] == pytest.approx(50, abs=1e-6)
     assert result["fin_suppression_db"] == -harmonics.FLOOR_DB
@@ -137,7 +138,7 @@ def test_pulse_train_at_fin(tmp_path, run, d):
     offsets = [(0.1 * T, (0.1 + d) * T)]
     pulses = mc.periodic_pulses(T, offsets, stop(12))
     path = mc.write_wrdata(tmp_path / "p.txt", *mc.trapezoid(pulses, stop(12), seed=5))
-    result = run(path, "--fin", FIN).ok()
+    result = run(path, "--fin", FIN).ok(BASE)
     fin_db, h4_db = exact(offsets)
     assert fin_db == pytest.approx(db(abs(math.cos(math.pi * d))), abs=0.02)
     assert h4_db == pytest.approx(-db(abs(math.cos(2 * math.pi * d))), abs=0.05)
@@ -298,7 +299,7 @@ def test_missing_pulse_lowers_the_ratio(tmp_path, run):
     pulses = mc.periodic_pulses(T, [(0.1 * T, 0.35 * T), (0.6 * T, 0.85 * T)], stop(12))
     del pulses[-6]
     path = mc.write_wrdata(tmp_path / "miss.txt", *mc.trapezoid(pulses, stop(12)))
-    result = run(path, "--fin", FIN).ok()
+    result = run(path, "--fin", FIN).ok(BASE)
     assert result["ratio"] == pytest.approx(23 / 12, abs=1e-7)
     assert result["ratio"] < 2
     assert result["fin_suppression_db"] < 25
@@ -315,7 +316,7 @@ def test_window_ends_at_the_last_sample(tmp_path, run):
     result = run(path, "--fin", FIN, "--from", t_from).ok()
     assert result["ratio"] == 2
     assert result["fin_suppression_db"] == harmonics.FLOOR_DB
-    assert run(path, "--fin", FIN, "--from", t_from - T).ok()["ratio"] == pytest.approx(17 / 9, abs=1e-7)
+    assert run(path, "--fin", FIN, "--from", t_from - T).ok(BASE)["ratio"] == pytest.approx(17 / 9, abs=1e-7)
 
 
 def test_eight_periods_are_enough_seven_are_not(tmp_path, run):
@@ -331,7 +332,7 @@ def test_column_choice(tmp_path, run):
     other = np.interp(t, *mc.trapezoid(mc.periodic_pulses(T, [(0.1 * T, 0.6 * T)], stop(12)), stop(12)))
     path = mc.write_wrdata(tmp_path / "two.txt", t, v, extra={"v(sq_tap)": other})
     assert run(path, "--fin", FIN).ok()["ratio"] == 2
-    assert run(path, "--fin", FIN, "--column", "v(sq_tap)").ok()["ratio"] == 1
+    assert run(path, "--fin", FIN, "--column", "v(sq_tap)").ok(BASE)["ratio"] == 1
     run(path, "--fin", FIN, "--column", "v(nope)").failed(r"no column 'v\(nope\)'")
 
 
@@ -346,6 +347,218 @@ def test_repeated_time_keeps_the_later_row(tmp_path, run):
     assert np.all(np.diff(t) > 0) and len(t) == len(lines) - 1
     assert v[399] == float(lines[400].split()[1])
     assert run(copy, "--fin", FIN).ok().figures == run(path, "--fin", FIN).ok().figures
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Alternate-edge errors e_r and e_f
+#
+# The default window opens 0.57 T into the train's period (20 ns is 13.2 input periods and stop() adds 0.37), so
+# its first rising and first falling edge, the anchors, are those of the second pulse of mc.doubler_offsets.
+# Moving an edge of the first pulse by s then reads +s, moving one of the second pulse reads -s.
+
+
+def moved(shift, pulse, **options):
+    """doubler_offsets with the rise and the fall of one pulse (0 or 1) moved by shift = (rise, fall), in s."""
+    rise, fall = [0.0, 0.0], [0.0, 0.0]
+    rise[pulse], fall[pulse] = shift
+    return mc.doubler_offsets(T, rise, fall, **options)
+
+
+def expected_duty(offsets, period=T):
+    """Duty in % of a two-pulse period: the mean of each pulse's width over its spacing to the next rise."""
+    (r0, f0), (r1, f1) = offsets
+    return 50 * ((f0 - r0) / (r1 - r0) + (f1 - r1) / (r0 + period - r1))
+
+
+def ps(seconds):
+    return 1e12 * seconds
+
+
+@pytest.mark.parametrize("pulse", [0, 1], ids=["first-pulse", "second-pulse"])
+@pytest.mark.parametrize("shift", [(3e-12, 0.0), (0.0, 4e-12), (2e-12, -5e-12)], ids=["rise", "fall", "both"])
+def test_alternate_edge_errors(tmp_path, run, shift, pulse):
+    """Rising edges only, falling edges only, and both by different amounts, with the moved edge in the first or
+    the second pulse of the period: e_r_ps and e_f_ps read the shifts with their signs, 0 for a kind left alone."""
+    offsets = moved(shift, pulse)
+    result = run(train_file(tmp_path / "e.txt", offsets, seed=41 + pulse), "--fin", FIN).ok()
+    sign = 1 if pulse == 0 else -1
+    for name, size in zip(("e_r_ps", "e_f_ps"), shift):
+        assert result[name] == pytest.approx(sign * ps(size), abs=0.05)
+        if size:
+            assert math.copysign(1, result[name]) == sign * math.copysign(1, size)
+    assert result["ratio"] == 2
+    assert result["duty_pct"] == pytest.approx(expected_duty(offsets), abs=1e-6)
+    assert result["fin_suppression_db"] == pytest.approx(exact(offsets)[0], abs=0.01)
+
+
+@pytest.mark.parametrize("e_r, e_f", [(4e-12, 1e-12), (1.5e-12, -5e-12), (-3e-12, 3e-12), (2.5e-12, 0.5e-12),
+                                      (6e-12, -2e-12)])
+def test_alternate_errors_set_the_fin_component(tmp_path, run, e_r, e_f):
+    """|C(fin)| / |C(2 fin)| = pi sqrt(e_r^2 + e_f^2) / T from the printed e_r_ps and e_f_ps, within 0.5 dB.
+
+    The two kinds' fin components are in quadrature. Errors on one edge kind would add in line (|e_r| + |e_f| or
+    ||e_r| - |e_f||), and a factor of 2 is 6 dB: each of these misses the figure by more than 1 dB here.
+    """
+    offsets = mc.doubler_offsets(T, (e_r, 0.0), (e_f, 0.0))
+    result = run(train_file(tmp_path / "law.txt", offsets, seed=51), "--fin", FIN).ok()
+    assert result["e_r_ps"] == pytest.approx(ps(e_r), abs=0.05)
+    assert result["e_f_ps"] == pytest.approx(ps(e_f), abs=0.05)
+    rise, fall = 1e-12 * result["e_r_ps"], 1e-12 * result["e_f_ps"]
+
+    def law(error):
+        return db(T / (math.pi * error))
+
+    fin_db = result["fin_suppression_db"]
+    assert law(math.hypot(rise, fall)) == pytest.approx(fin_db, abs=0.5)
+    for wrong in (2 * math.hypot(rise, fall), abs(rise) + abs(fall), abs(abs(rise) - abs(fall))):
+        assert wrong < 1e-15 or abs(law(wrong) - fin_db) > 1
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Two windows (--windows 2)
+#
+# A file that ends at stop(2 N) holds 2 N + 0.37 periods after 20 ns: the span opens 0.37 T after 20 ns, at the
+# single window's phase (the second pulse's edges are the anchors), and the later window N periods after that.
+
+WINDOW = 10  # input periods in each window
+TWO = NAMES + ["settle_duty_pp", "settle_e_r_ps", "settle_e_f_ps"]
+
+
+def span_starts(periods=WINDOW):
+    """(earlier, later) window starts of a file that ends at stop(2 periods)."""
+    t_stop = stop(2 * periods)
+    return t_stop - 2 * periods * T, t_stop - periods * T
+
+
+STEPS = {  # ((rise, fall) shift of the first pulse, duty) in the earlier and in the later window
+    "e_r down": (((3e-12, -1e-12), 0.5), ((1e-12, -1e-12), 0.5)),
+    "e_r up": (((1e-12, -1e-12), 0.5), ((3e-12, -1e-12), 0.5)),
+    "e_r sign": (((2e-12, -1e-12), 0.5), ((-1.5e-12, -1e-12), 0.5)),
+    "e_f down": (((2e-12, 4e-12), 0.5), ((2e-12, 1.5e-12), 0.5)),
+    "e_f up": (((2e-12, 1.5e-12), 0.5), ((2e-12, 4e-12), 0.5)),
+    "duty down": (((2e-12, -1e-12), 0.5), ((2e-12, -1e-12), 0.47)),
+    "duty up": (((2e-12, -1e-12), 0.47), ((2e-12, -1e-12), 0.5)),
+}
+
+
+@pytest.mark.parametrize("case", list(STEPS))
+def test_two_windows_see_a_step(tmp_path, run, case):
+    """Spacing errors or duty that step at the later window's start, each way: the later window's figures, and
+    settle figures that are the known differences."""
+    (shift_1, duty_1), (shift_2, duty_2) = STEPS[case]
+    before, after = moved(shift_1, 0, duty=duty_1), moved(shift_2, 0, duty=duty_2)
+    t_stop = stop(2 * WINDOW)
+    pulses = mc.stepped_pulses(T, before, after, span_starts()[1], t_stop)
+    path = mc.write_wrdata(tmp_path / "step.txt", *mc.trapezoid(pulses, t_stop, seed=62))
+    result = run(path, "--fin", FIN, "--windows", 2).ok(TWO)
+    for name, earlier, later in zip(("e_r", "e_f"), shift_1, shift_2):
+        assert result[f"{name}_ps"] == pytest.approx(ps(later), abs=0.05)
+        assert result[f"settle_{name}_ps"] == pytest.approx(ps(abs(later - earlier)), abs=0.05)
+    assert result["duty_pct"] == pytest.approx(expected_duty(after), abs=1e-6)
+    assert result["settle_duty_pp"] == pytest.approx(abs(expected_duty(after) - expected_duty(before)), abs=1e-6)
+    assert result["fin_suppression_db"] == pytest.approx(exact(after)[0], abs=0.01)
+    assert result["h4_suppression_db"] == pytest.approx(exact(after)[1], abs=0.01)
+    assert result["ratio"] == 2
+
+
+def test_two_windows_of_a_steady_train(tmp_path, run):
+    """A steady train settles to 0, and the later window reads exactly what a single window over it reads."""
+    path = train_file(tmp_path / "steady.txt", moved((3e-12, -2e-12), 1, duty=0.46), periods=2 * WINDOW, seed=71)
+    two = run(path, "--fin", FIN, "--windows", 2).ok(TWO)
+    one = run(path, "--fin", FIN, "--from", span_starts()[1] - T / 2).ok()
+    assert {name: two[name] for name in NAMES} == one.figures
+    assert two["e_r_ps"] == pytest.approx(-3, abs=0.05) and two["e_f_ps"] == pytest.approx(2, abs=0.05)
+    assert two["settle_duty_pp"] < 1e-6
+    assert two["settle_e_r_ps"] < 1e-3 and two["settle_e_f_ps"] < 1e-3
+
+
+def test_two_windows_need_eight_periods_each(tmp_path, run):
+    t, v, _ = mc.doubler(FIN, [T / 4], 20e-9 + 16.001 * T)
+    assert run(mc.write_wrdata(tmp_path / "sixteen.txt", t, v), "--fin", FIN, "--windows", 2).ok(TWO)["ratio"] == 2
+    t, v, _ = mc.doubler(FIN, [T / 4], 20e-9 + 15.999 * T)
+    path = mc.write_wrdata(tmp_path / "fifteen.txt", t, v)
+    run(path, "--fin", FIN, "--windows", 2).failed(r"only 7 whole input period.* in each of 2 windows")
+    assert run(path, "--fin", FIN).ok()["ratio"] == 2
+
+
+@pytest.mark.parametrize("where", [-1, 0, 1], ids=["before", "at", "after"])
+@pytest.mark.parametrize("kind", [0, 1], ids=["rising", "falling"])
+def test_edge_at_the_later_window_start(tmp_path, run, kind, where):
+    """An edge exactly at the later window's start, or 10 fs to either side, keeps both signs.
+
+    Near the span's start the same edge is nudged into the earlier window (before, at) or out of it (after), so
+    that in the off-centre cases each window opens on an edge of the other pulse: anchors taken window by window
+    would flip the sign of the later window and read a settle figure of twice the error.
+    """
+    step = 10e-15
+    early, late = span_starts()
+    t_stop = stop(2 * WINDOW)
+    first = ((late % T) + where * step) / T - (0.25 if kind else 0)  # the first pulse's edge of this kind at `late`
+    offsets = mc.doubler_offsets(T, (0.0, 3e-12), (0.0, -2e-12), first=first)
+    nudge = (step if where <= 0 else -step) - where * step
+    pulses = [(r + nudge, f + nudge) if r < early + T / 2 else (r, f)
+              for r, f in mc.periodic_pulses(T, offsets, t_stop)]
+    path = mc.write_wrdata(tmp_path / "edge.txt", *mc.trapezoid(pulses, t_stop, seed=81))
+
+    edges = np.array(sorted(pulse[kind] for pulse in pulses))
+    opening = [edges[edges > start][0] for start in (early, late)]
+    if where:
+        assert abs((opening[1] - opening[0]) / T - round((opening[1] - opening[0]) / T)) > 0.25
+
+    result = run(path, "--fin", FIN, "--windows", 2).ok(TWO)
+    anchored = 1 if where <= 0 else -1  # +1 where the first pulse's edge anchors this kind
+    expected = (3 * anchored, -2) if kind == 0 else (-3, -2 * anchored)
+    assert result["e_r_ps"] == pytest.approx(expected[0], abs=0.05)
+    assert result["e_f_ps"] == pytest.approx(expected[1], abs=0.05)
+    assert result["settle_e_r_ps"] < 0.01 and result["settle_e_f_ps"] < 0.01
+    # where a window's two ends lie on opposite sides of vth, its duty counts one output period fewer
+    assert result["settle_duty_pp"] < 0.05
+    assert result["ratio"] == pytest.approx(2, abs=0.1)
+
+
+def missing(window):
+    """A 25% pulse train at 2 fin over 2 WINDOW periods, one pulse taken out mid-way through a window (0 or 1)."""
+    t_stop = stop(2 * WINDOW)
+    pulses = mc.periodic_pulses(T, [(0.1 * T, 0.35 * T), (0.6 * T, 0.85 * T)], t_stop)
+    middle = span_starts()[window] + WINDOW * T / 2
+    pulses.remove(next(p for p in pulses if p[0] > middle))
+    return mc.trapezoid(pulses, t_stop)
+
+
+def square_at_fin():
+    return mc.trapezoid(mc.periodic_pulses(T, [(0.1 * T, 0.6 * T)], stop(2 * WINDOW)), stop(2 * WINDOW))
+
+
+def late_start():
+    """A doubler that starts pulsing half-way through a single window of 2 WINDOW periods."""
+    t_stop = stop(2 * WINDOW)
+    pulses = mc.periodic_pulses(T, [(0.1 * T, 0.35 * T), (0.6 * T, 0.85 * T)], t_stop)
+    return mc.trapezoid([p for p in pulses if p[0] > t_stop - WINDOW * T], t_stop)
+
+
+SHORT = 100 * (18 * 0.5 + 0.25) / 19  # duty of a window with one pulse missing: one output period of T, T/4 high
+NOT_DOUBLING = {  # waveform, --windows, the figures printed, known figures
+    "square at fin": (square_at_fin, 1, BASE, {"ratio": 1, "duty_pct": 50, "fin_suppression_db": -100}),
+    "square at fin, two windows": (square_at_fin, 2, BASE + ["settle_duty_pp"],
+                                   {"ratio": 1, "duty_pct": 50, "settle_duty_pp": 0}),
+    "pulses from mid-window": (late_start, 1, BASE, {"ratio": 1}),
+    "pulse missing from the later window": (lambda: missing(1), 2, BASE + ["settle_duty_pp"],
+                                            {"ratio": 1.9, "duty_pct": SHORT, "settle_duty_pp": 50 - SHORT}),
+    "pulse missing from the earlier window": (lambda: missing(0), 2, NAMES + ["settle_duty_pp"],
+                                              {"ratio": 2, "duty_pct": 50, "settle_duty_pp": 50 - SHORT,
+                                               "e_r_ps": 0, "e_f_ps": 0}),
+}
+
+
+@pytest.mark.parametrize("case", list(NOT_DOUBLING))
+def test_unpaired_edges_print_no_e(tmp_path, run, case):
+    """Edges that do not pair print no e figure for that window and no settle_e figure; the other figures are
+    printed as ever."""
+    make, windows, names, known = NOT_DOUBLING[case]
+    path = mc.write_wrdata(tmp_path / "odd.txt", *make())
+    result = run(path, "--fin", FIN, "--windows", windows).ok(names)
+    for name, value in known.items():
+        assert result[name] == pytest.approx(value, abs=1e-5), name
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -407,6 +620,7 @@ def test_missing_file_fails(tmp_path, run):
     (["--fin", FIN, "--from", "1e-6"], r"ends at .* before the window's start"),
     (["--fin", FIN, "--vth", "x"], r"--vth"),
     (["--fin", FIN, "--bogus"], r"unrecognized arguments"),
+    (["--fin", FIN, "--windows", "3"], r"--windows: invalid choice"),
 ])
 def test_bad_settings_fail(tmp_path, run, args, words):
     path, _ = doubler_file(tmp_path, [T / 4])
@@ -445,7 +659,9 @@ def test_command_line_failures(tmp_path):
 def test_command_line_help():
     done = subprocess.run([sys.executable, str(SCRIPT), "--help"], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0
-    assert "clipped to +-100 dB" in " ".join(done.stdout.split())
+    text = " ".join(done.stdout.split())
+    assert "clipped to +-100 dB" in text
+    assert "--windows" in text and "settle_e_r_ps" in text
 
 
 # ---------------------------------------------------------------------------------------------------------------

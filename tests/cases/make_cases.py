@@ -34,6 +34,17 @@ def periodic_pulses(period, offsets, t_stop, t_first=0.0):
     return pulses
 
 
+def stepped_pulses(period, before, after, t_step, t_stop):
+    """Absolute (rise, fall) times: the offsets `before` in pulses rising before t_step, `after` from t_step on.
+
+    No pulse may straddle t_step, so that the waveform on each side of it is one periodic train.
+    """
+    pulses = [p for p in periodic_pulses(period, before, t_stop) if p[0] < t_step]
+    pulses += [p for p in periodic_pulses(period, after, t_stop) if p[0] >= t_step]
+    assert not any(rise < t_step < fall for rise, fall in pulses), "a pulse straddles the step"
+    return pulses
+
+
 def trapezoid(pulses, t_stop, edge=EDGE, amp=AMP, seed=1, flat_step=40e-12, edge_points=2):
     """Sample a train of trapezoid pulses (low 0, high amp) at non-uniform times from 0 to t_stop.
 
@@ -114,6 +125,18 @@ def doubler(fin, widths, t_stop, first=0.1, **options):
         offsets.append((offsets[0][0] + half, offsets[0][1] + half))
     t, v = trapezoid(periodic_pulses(period, offsets, t_stop), t_stop, **options)
     return t, v, offsets
+
+
+def doubler_offsets(period, rise_shifts=(0.0, 0.0), fall_shifts=(0.0, 0.0), first=0.1, duty=0.5):
+    """One input period's (rise, fall) pairs of a doubler with its edges moved: two pulses of `duty` (of half a
+    period) rising at first T and first T + T/2, each edge then moved by its shift in s (pulse 1, pulse 2).
+
+    Moving pulse 1's rise by +s makes the rising spacings T/2 - s and T/2 + s; moving pulse 2's makes them
+    T/2 + s and T/2 - s. Either way the alternate rising edges are s off their even spacing.
+    """
+    half = period / 2
+    return [(first * period + i * half + rise_shifts[i], first * period + i * half + duty * half + fall_shifts[i])
+            for i in range(2)]
 
 
 def main(argv):

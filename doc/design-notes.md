@@ -354,3 +354,66 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   took longer); XSPICE's truncation tolerance at 2 or 3 (0.90 to 0.93 of the time) and the gear method
   (1.16), in 70 ns slices whose d_cosim came up with no ports (Icarus's warning), so they give the analog
   time alone and say nothing of the time reversal of note 31.
+
+## 33. The doubler bench started a quarter period off and measured before its slow loops settled (R-8)
+- Seen: the doubler deck run to 300 ns at 0.3 Vpp and 0.66 GHz (extracted, scratch runs, slow nodes saved):
+  the comparator path's alternate-edge error e_f over 15 ns windows went from -135 ps (27 to 42 ns) to -25 ps
+  (88 to 103 ns) and -22.4 ps (133 ns on) at ss_cold, and from -41 to -12.5 ps at tt, while e_r settled within
+  30 ns except at 1.2 Vpp. At t = 0 the triangle was 91 to 106 mV under its running value at that phase,
+  although the bench's comment placed the start at the triangle's mean crossing, and the level shift's vb,
+  which the operating point sets to the divider's 0.65 VDD, was pulled 20 to 60 mV away and still drifting
+  back at 290 ns.
+- Cause: the squarer lags its input by about a third of a period (300 to 550 ps), so the sine's starting
+  phase put t = 0 at the squared input's rising edge, where the triangle is at its lowest, not at its mean.
+  The .ic on the triangle (VDD/2) then moved the charge on Cx, and Cx with the divider behind vb recovers
+  with about 95 ns. Inside that, the input stage's and the decision stage's bias loops settle with 15 to 20
+  ns at ss_cold and 0.3 Vpp, and the input stage's with about 60 ns at 1.2 Vpp, where its clipped output
+  gives its loop little gain for the mean.
+- Tried: (1) a restart, as an .ic for the measured run taken from a first transient of 40 ns: each slow
+  node's value at the starting phase, vb, g2 and ref moved to the divider's level, and a secant step on the
+  input stage's and the decision stage's means. At ss_cold, 0.3 Vpp, 0.66 GHz the two windows of an 80 ns
+  measured run then agreed within 0.16 ps, but at 1.2 Vpp the input stage's corrected bias moved every
+  stage after it, and e_f still changed by 4.8 ps between the windows; at the old phase the restart's
+  operating point put the lagging squarer at the wrong level and the triangle started 145 mV off. (2) The
+  sine's starting phase moved by 0.05, 0.2 and 0.55 of a period in single runs of 140 ns: 0.55, where the
+  input has been under its bias for a while and the squared input has already fallen, so that the operating
+  point agrees with the running circuit, drifted least (e_f 0.2 ps less a window at 99 to 113 ns). (3) One
+  run of 120 ns with two windows in its last 30 ns: within 0.39 ps at ff_hot, but at ss_cold e_f changed by
+  1.41 ps between the windows (0.3 Vpp, 0.54 GHz) and e_r by 1.12 to 1.19 ps (1.2 Vpp).
+- Fix: one run of 140 ns from the .ic on the input stage's gate and the triangle, with the sine starting at
+  0.55 of a period later than before. The harmonic extractor prints e_r_ps and e_f_ps and, over two windows
+  of 8 (0.54 GHz) or 9 (0.66 GHz) input periods back to back at the run's end, their change and the duty's
+  (settle_e_r_ps, settle_e_f_ps, settle_duty_pp); the project's rows settled_* hold them at 1 ps and 0.2 pp
+  at every corner and input and over the mismatch row's 30 draws, and core_settled_* do so in the core's
+  configuration. At ss_cold (`signoff sim signoff/insdbl.toml doubler --corner ss_cold`, extracted): e_r
+  changes by at most 0.85 ps (1.2 Vpp), e_f by 0.42 ps, duty by 0.01 pp; over the 30 draws at tt at most
+  0.11 and 0.33 ps. The self-test and core benches start at the same phase from the same .ic. The mismatch
+  row, now from settled runs, reads 18.7 dB (mean 31.9, sigma 4.4, least 27.2 dB).
+- Open: at 1.2 Vpp and ss_cold e_r still moves by about 0.8 ps a window at 140 ns, so that figure sits a few
+  ps from its final value; the cold start (doc/coldstart.md) is the longer check.
+
+## 34. The prescaler's 82 transistors were most of the self-test's simulation time (R-12)
+- Seen: the two insdbl_div8 copies were 164 of the self-test deck's transistors and, with the prescalers
+  gated off, 62% of a doubler run's time (doubler deck at tt, 0.3 Vpp, 0.66 GHz: 17.9 s with them, 6.9 s
+  without, scratch runs side by side): ngspice evaluates every device at every iteration, switching or not.
+- Cause: each TSPC stage carried eleven keeper devices against leakage with the clock stopped (note 14), and
+  the clears, the latch's keeper and the buffers added more.
+- Tried: a 46-device cell whose third stage was cleared high by a pfet, so that one inverter could drive q
+  (div8 bench, ss_cold): the stage's new hold nfet latched its output low against that pfet, q sat at 1.62 V
+  with en low, idle_ua read 37.4 uA and start_cycles 6.39. The bench's second clock stop did not land on the
+  complement of the first (a probe copy printed o1 o2 o3 = 1 1 1 where 0 1 1 was meant), because whether
+  the clock edge 116 ps after en crossed VDD/2 passed the enable latch depended on the cell's speed; and its
+  hold transients took 35,234 time points each, because the gated pulse source still put a breakpoint at
+  each of its edges.
+- Fix: 48 transistors and no keepers. Every pfet that faces a node floating low has L = 0.25 um, which at
+  ff_hot leaks less than the nfets holding the node (0.15 against 0.61 nA/um, gmid.csv), and each stage's
+  output, the one node that floats low behind a 0.15 um pfet, has a static pull-down gated by A through the
+  n-stage's B-gated nfet, so it never opposes the output pfet. Every stage is cleared low. The div8 bench
+  holds q still at every corner in four holds (clock stops at 0 1 1 and at 1 0 0, each 500 ns high then 500
+  ns low; en rising with the clock held high, then low; en rising with it held low); the clock starts 1 ns
+  after en in the stop cases, and the pulse source's pulse count ends it, so the holds run at 1 ns steps.
+  The cell divides up to 2.8 GHz at ss_cold (2.2 GHz before), idle_ua 0.0020 / 0.000034 / 0.467 uA at tt /
+  ss_cold / ff_hot, start_cycles 2.22 / 2.66 / 2.01 (doc/prescaler.md). A copy with every pfet at L = 0.15
+  gave stuck_moves 93 at ff_hot, and one without the output pull-down 937. Every self-test row holds at the
+  three corners (`signoff sim signoff/insdbl.toml selftest --corner C`); a working self-test run at tt took
+  about 0.7 of its time with the 82-device cell.
