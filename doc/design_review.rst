@@ -3,8 +3,9 @@ insdbl design review table
 
 Each finding of the design reviews, with its failing case, its severity, the fix or the reason for none, and
 the test or run that covers it with that run's figure. DR-1 to DR-7 come from the review of the first plan,
-case 1 from the second review of that plan, R-1 to R-7 from the review of the first whole circuit, and F-1 to
-F-8 from the review of the second comparator path (doc/comparator-path.md). Figures say schematic or extracted
+case 1 from the second review of that plan, R-1 to R-7 from the review of the first whole circuit, F-1 to
+F-8 from the review of the second comparator path (doc/comparator-path.md), and R-8 to R-12 from the review of
+the drawn core. Figures say schematic or extracted
 and name their run. Schematic figures come from runs on the cells of commit d9be549 (transistor level with
 estimated wire loads, before the core was drawn) unless a row says otherwise: "doubler" is ``signoff sim
 signoff/insdbl.toml doubler --corner tt,ss_cold,ff_hot --samples 0``, "mismatch" the same bench at tt with
@@ -16,7 +17,10 @@ step ceiling against 4 ps (design notes 31), moved the doubler's figures by at m
 same extraction with each transistor's parallel fingers as one device with m copies (design notes 32): against
 the CI of 0793a13 the doubler's corner figures moved by at most 0.001 pp of duty and 0.013 dB of fin
 suppression, and the mismatch row, whose 30 draws now fall on other devices, reads 18.5 dB (mean 33.8, sigma
-5.1, least 26.6) against 21.7 dB.
+5.1, least 26.6) against 21.7 dB. The clean-clone CI of commit f4a99e1 runs the doubler and core benches for
+140 ns from a starting phase where the operating point agrees with the running circuit, with two windows
+that must agree (design notes 33), and a 48-transistor prescaler (design notes 34); rows R-8 to R-12 name it
+as "CI of f4a99e1".
 
 Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
 
@@ -45,16 +49,17 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - Cac removes the drain's mean and the self-biased decision stage trips at it, so offsets cancel while
        the pair is linear. The pair's tail no longer follows the triangle (R-2).
      - Comparator bench rise minus fall 2.3 / 1.3 / 9.3 ps (schematic); row fin_suppression 27.6 to 47.9 dB
-       over the three corners (doubler, schematic), 27.4 to 45.4 dB at tt and ff_hot and 17.7 to 26.5 dB at
-       ss_cold (extracted; open at ss_cold and 0.3 Vpp, signoff/pending).
+       over the three corners (doubler, schematic), 30.2 to 49.0 dB at tt and ff_hot and 23.2 to 29.2 dB at
+       ss_cold (extracted, settled, CI of f4a99e1; open at ss_cold, 0.3 Vpp, 0.66 GHz, signoff/pending).
    * - DR-3
      - The mismatch row's dB statistic is skewed; sigma(dw) must stay near 2 ps.
      - blocks
      - sigma(dw) budget of 2 ps, no systematic error built in.
      - Row fin_suppression_mismatch 25.9 dB, mean minus three sigma of 30 samples at tt, 0.3 Vpp, 0.66 GHz
        (mismatch, schematic); 21.8 dB (mean 32.6, sigma 3.6, extracted), 18.5 dB (mean 33.8, sigma 5.1,
-       least 26.6; extracted, fingers merged, CI of f4eb4fb; open, signoff/pending). The harmonic
-       extractor's known-answer tests state its floor.
+       least 26.6; extracted, fingers merged, CI of f4eb4fb), 18.8 dB (mean 31.9, sigma 4.4, least 27.2;
+       settled, CI of f4a99e1; open, signoff/pending). The harmonic extractor's known-answer tests state its
+       floor.
    * - DR-4
      - A large pair kicks the reference: both crossings early by about 33 ps.
      - risks
@@ -74,19 +79,17 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - Short squarer devices miss the mismatch share.
      - risks
      - Squarer and input stage in unit fingers of the symmetric cell, mostly L = 0.35 um.
-     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted), 18.5 dB (extracted,
-       fingers merged, open); row power 4.6 to
-       5.0 mW at tt (doubler, schematic), 5.2 to 5.6 mW (extracted).
+     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted), 18.8 dB (extracted,
+       fingers merged, settled, open); row power 4.6 to 5.0 mW at tt (doubler, schematic), 5.2 to 5.6 mW
+       (extracted).
    * - DR-7
      - CI time, and a run measured too soon after a cold start.
      - risks
-     - The doubler bench runs 80 ns from .ic on the slow nodes and measures from 40 ns; the decision stage's
-       and the level shift's time constants were shortened so that 40 ns suffices (design notes 20).
-     - ``make coldstart`` (doc/coldstart.md, extracted core, 0.3 Vpp, 0.66 GHz): duty within 0.21 pp of the
-       doubler bench at every corner, fin suppression -3.7 / +4.4 / -0.1 dB off it at tt / ss_cold / ff_hot,
-       so the .ic does move that figure: run to 200 ns the deck settles at 31.5 dB at tt and 23.2 dB at
-       ss_cold (design notes 30, signoff/pending). CI prints its simulation time by
-       bench and its wall time, over its 30 minute aim (signoff/pending, ci_time).
+     - The decision stage's and the level shift's time constants were shortened (design notes 20); the
+       doubler bench runs 140 ns from its .ic and shows its own settling in two windows (design notes 33).
+     - ``make coldstart`` (doc/coldstart.md, extracted core, 0.3 Vpp, 0.66 GHz, 800 ns): against the
+       doubler bench duty within 0.03 pp and fin suppression within 0.17 dB at every corner (see R-8). CI
+       prints its simulation time by bench and its wall time (R-12; signoff/pending, ci_time).
    * - Case 1
      - A dead input's amplified noise could clock the input prescaler and pass the self-test.
      - blocks
@@ -119,7 +122,8 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - Both XOR inputs are split into true and complement by identical equal-depth splitters, each output
        from an equal inverter (design notes 19).
      - Doubler: fin suppression 27.6 to 47.9 dB at every corner and input (schematic); on the extracted
-       core 17.7 to 26.5 dB at ss_cold, under 25 dB at 0.3 Vpp (design notes 27, signoff/pending).
+       core 23.2 to 29.2 dB at ss_cold, under 25 dB at 0.3 Vpp and 0.66 GHz (settled, CI of f4a99e1; design
+       notes 27, signoff/pending).
    * - R-4
      - The settling measure passes a bias that is still ramping (the Cc slip met startup at ss_cold).
      - blocks
@@ -147,7 +151,8 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - ``make coldstart`` runs both benches at 0.3 Vpp and 0.66 GHz at each corner and records them; every
        routed net of div8, the XOR, the comparator and the squarer got an estimated load. The core's nets
        now take theirs from the drawn core's extraction; div8 keeps its estimates.
-     - doc/coldstart.md (see DR-7); div8 bench divides 1.72 GHz at ss_cold (2.3 GHz the fastest).
+     - doc/coldstart.md (see DR-7); div8 bench divides 1.72 GHz at ss_cold (2.8 GHz the fastest with the
+       48-transistor cell, design notes 34).
    * - F-1
      - The plan's tail of 46 fingers is a 46:1 mirror (920 uA), and its headroom at ss_cold is 13 mV at
        balance and negative at the triangle's low peak.
@@ -184,13 +189,14 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - Mismatch: sigma(dw) about 5.1 ps with the plan's 4-unit lvt decision stage and 2-unit i2.
      - blocks
      - Decision stage and i2 from the symmetric cell, mostly L = 0.35 um devices of larger area.
-     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted), 18.5 dB (extracted,
-       fingers merged, open).
+     - Row fin_suppression_mismatch 25.9 dB (mismatch, schematic), 21.8 dB (extracted), 18.8 dB (extracted,
+       fingers merged, settled, open).
    * - F-7
      - At ss_cold the decision stage's bias settles with 25 to 30 ns; an 80 ns bench is not settled.
      - risks
      - Rf Cac 40 ns, Rb Cx 20 ns, the extractor's window from 50 ns (design notes 20).
-     - Doubler deck at ss_cold run 80, 160 and 300 ns (design notes 20); doc/coldstart.md (see DR-7).
+     - Doubler deck at ss_cold run 80, 160 and 300 ns (design notes 20); rows settled_* (see R-8);
+       doc/coldstart.md (see DR-7).
    * - F-8
      - The comparator differs from the specification's description (a pair with a PMOS mirror load and an
        output inverter).
@@ -198,3 +204,47 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - The pair, the pfet mirror and the output (decision) inverter are kept. RL, the AC coupling, the level
        shift, i2 and the splitters are added for the reasons above.
      - This table.
+   * - R-8
+     - The doubler bench measured a circuit still settling: fin suppression 34.0 / 17.7 / 33.3 dB over 50 to 80
+       ns against 31.5 / 23.2 / 33.3 dB over 170 to 200 ns (tt / ss_cold / ff_hot, 0.3 Vpp, 0.66 GHz).
+     - risks
+     - The sine starts where the operating point agrees with the running circuit (the old phase put t = 0
+       at the squared input's edge, 100 mV off on the triangle), runs 140 ns, and the extractor compares two
+       windows over the last 30 ns; project rows settled_* and core_settled_* hold their change (design
+       notes 33). The same start in the self-test and core benches.
+     - Rows settled_edges_rise / fall / duty: at most 0.82 ps, 0.42 ps, 0.01 pp at every corner and input,
+       and 0.09 ps, 0.36 ps, 0.006 pp over the 30 draws (CI of f4a99e1, extracted); doc/coldstart.md within
+       0.17 dB of fin suppression.
+   * - R-9
+     - Neither path's alternate edges are evenly spaced at ss_cold: e_r 22.7 ps (direct path) and e_f 22.4 ps
+       (comparator path) at 0.3 Vpp, 0.66 GHz.
+     - blocks
+     - The harmonic extractor prints e_r_ps and e_f_ps in every doubler and core run, with known-answer tests
+       (either edge, both orders, the law against the spectrum). The design fix is the alternate-edge work,
+       still open.
+     - Doubler at ss_cold, 0.3 Vpp, 0.66 GHz: e_r 22.7, e_f 22.5 ps, fin suppression 23.2 dB (CI of f4a99e1,
+       extracted; open, signoff/pending); tests/test_harmonics.py.
+   * - R-10
+     - Mismatch: the comparator path carries most of the spread (|e_f| mean 10.0, spread 5.9 ps).
+     - blocks
+     - Open until the alternate-edge work: a mismatch budget by device group, sigma of e_r and e_f at most
+       2.5 ps each.
+     - Row fin_suppression_mismatch 18.8 dB (mean 31.9, sigma 4.4; |e_f| 12.6 ps with a spread of 4.9, |e_r|
+       3.9 with 2.9; CI of f4a99e1, extracted, settled runs; open, signoff/pending).
+   * - R-11
+     - The dead-input runs were duplicates: scenario 1 reads the same at 0.3 and 1.2 Vpp.
+     - minor
+     - The lock runs the dead input once per frequency (rows selftest_dead_verdict, selftest_dead_done); the
+       project rows dead_input_still and dead_input_out_still follow it to 0.3 Vpp.
+     - Rows selftest_dead_verdict 0 and selftest_dead_done 8 at every corner, dead_input_still 0 (CI of
+       f4a99e1); dead_input_out_still 7 to 39 edges (open, signoff/pending).
+   * - R-12
+     - CI cost depends on the machine four times over; the prescalers were 158 of the self-test deck's 230
+       transistors and most of its time.
+     - risks
+     - A 48-transistor prescaler with no keepers (design notes 34), the core bench on the merged netlist, the
+       dead input run once per frequency; CI measured against commit 9967f5c on one machine (design notes
+       35).
+     - CI of f4a99e1 against that of 9967f5c on one machine: 60.9 against 87.3 core-minutes (0.70; self-test
+       0.53), 532 s against 753 s; div8 bench: the four holds still at every corner, 1.72 GHz divided at
+       ss_cold, idle 0.467 uA at ff_hot (signoff/pending, ci_time).

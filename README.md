@@ -25,34 +25,41 @@ clock) checks that the macro doubles.
 
 Figures from `signoff run` (`make test`) on the whole macro with the drawn core extracted (wiring
 capacitance, each transistor's parallel fingers as one device with m copies; the input stage and the
-prescalers schematic), from the clean-clone CI of commit 8d2fe4d, 2026-12-24. Each row holds over 0.3 to
+prescalers schematic), from the clean-clone CI of commit f4a99e1, 2026-12-25. Each row holds over 0.3 to
 1.2 Vpp and 0.54 to 0.66 GHz; a range is over those four input extremes.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | output rising edges per input period | 1.99 to 2.01 | 2 | 2 | 2 |
-| output duty cycle | 44 to 56% | 49.6 to 52.4% | 47.5 to 49.2% | 48.2 to 51.3% |
-| input-frequency suppression | >= 25 dB | 27.4 to 34.0 dB | 17.7 to 26.5 dB (misses at 0.3 Vpp) | 33.3 to 45.8 dB |
-| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 18.5 dB (misses; mean 33.8, least 26.6) | | |
+| output duty cycle | 44 to 56% | 49.7 to 52.4% | 47.5 to 49.1% | 48.2 to 51.3% |
+| input-frequency suppression | >= 25 dB | 30.2 to 33.6 dB | 23.2 to 29.2 dB (misses at 0.3 Vpp, 0.66 GHz) | 33.5 to 49.0 dB |
+| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 18.8 dB (misses; mean 31.9, least 27.2) | | |
 | supply power, 0.6 GHz, test idle | <= 9 mW | 5.2 to 5.6 mW | | |
 | self-test verdicts wrong (working, dead input, output stuck low or high) | 0 | 0 | 0 | 0 |
-| self-test done, tester cycles | <= 8 | 4 to 8 | 4 to 8 | 4 to 8 |
+| self-test done, tester cycles | <= 8 | 4 (8 with a dead input) | 4 (8) | 4 (8) |
 | dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 |
-| dead input: output-prescaler edges (project row) | 0 | 26 to 35 (misses) | 7 to 13 (misses) | 20 to 40 (misses) |
+| dead input: output-prescaler edges (project row) | 0 | 25 to 37 (misses) | 7 to 12 (misses) | 21 to 39 (misses) |
+| settling: change of e_r, e_f between two windows (project rows) | <= 1 ps | 0.10, 0.35 ps | 0.82, 0.42 ps | 0.26, 0.12 ps |
+| settling: change of duty between two windows (project row) | <= 0.2 pp | 0.001 pp | 0.010 pp | 0.005 pp |
 | start-up, worst self-biased stage to 10 mV | <= 1000 ns | 141 to 211 ns | 167 to 256 ns | 116 to 167 ns |
 | loop phase margin, worst stage | >= 60 deg | 83.2 deg | 71.9 deg | 89.4 deg |
 | additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.24 ps (misses) | 1.02 ps (misses) |
-| fourth harmonic below the doubled tone | (no row) | 23.5 to 36.0 dB | 22.1 to 26.7 dB | 24.8 to 29.7 dB |
+| fourth harmonic below the doubled tone | (no row) | 23.6 to 36.0 dB | 21.4 to 26.9 dB | 24.8 to 29.6 dB |
+| alternate-edge errors \|e_r\|, \|e_f\| | (no row) | 2.0 to 9.1, 10.9 to 12.5 ps | 10.4 to 22.7, 15.2 to 22.5 ps | 1.8 to 10.8, 0.3 to 1.7 ps |
 
-The start-up row simulates the self-biased stages as schematic blocks with their loads (benches/startup.sp).
-The doubler bench runs 80 ns from an .ic on the slow nodes; against a 400 ns cold start (doc/coldstart.md,
-0.3 Vpp, 0.66 GHz, extracted) its duty agrees within 0.21 pp but its fin suppression differs by -3.7 /
-+4.4 / -0.1 dB at tt / ss_cold / ff_hot. Run to 200 ns, the doubler deck settles at 31.5 dB at tt and
-23.2 dB at ss_cold (design notes 30, signoff/pending).
+Each doubler run starts at the sine's phase where the operating point agrees with the running circuit, from
+an .ic on the input stage's gate and the triangle, and runs 140 ns; the harmonic extractor reads two windows
+back to back over its last 30 ns and prints, beside the figures of the later one, the alternate-edge errors
+e_r (rising edges, the direct path) and e_f (falling edges, the comparator path) and their change between the
+windows. Over the 30 mismatch draws the windows agree within 0.09 and 0.36 ps. An 800 ns cold start
+(doc/coldstart.md, 0.3 Vpp, 0.66 GHz, extracted) reads the same duty within 0.03 pp and the same fin
+suppression within 0.17 dB at every corner (design notes 33). The start-up row simulates the self-biased
+stages as schematic blocks with their loads (benches/startup.sp).
 The self-test's dead input leaves the input prescaler still, so its verdict is right, but the core turns the
 10 mVpp leak into a square and the output prescaler toggles (signoff/pending). The mismatch row read 21.7 dB
-(mean 32.5, least 26.4) on Magic's finger-by-finger netlist of the same layout (CI of 0793a13), whose 30
-draws fall on other devices; 30 samples of this skewed dB figure place it only to a few dB (design notes 32).
+(mean 32.5, least 26.4) on Magic's finger-by-finger netlist of the same layout (CI of 0793a13, 80 ns runs),
+whose 30 draws fall on other devices; 30 samples of this skewed dB figure place it only to a few dB (design
+notes 32).
 
 What is not met or not built yet is listed, with its figure and reason, in signoff/pending, which the
 test command prints. doc/design_review.rst holds the design-review table, doc/design-notes.md the design
@@ -85,26 +92,27 @@ Both set up what they need first (a Python venv under build/ with numpy, pytest 
 self-test logic compiled for Icarus, and the drawn core). `.ci/run` calls `make test`.
 
 Other targets: `make timeout` (the self-test's timeout edge at nine phases of test_en in Icarus), `make
-coldstart` (the cold start beside the doubler bench at each corner, recorded in doc/coldstart.md; about an
-hour on two cores, outside CI), `make blocks` (block benches at the three corners) and `make tables` (the
+coldstart` (the 800 ns cold start beside the doubler bench at each corner, recorded in doc/coldstart.md;
+minutes on two cores, outside CI), `make blocks` (block benches at the three corners) and `make tables` (the
 sizing tables from ngspice sweeps).
 
 ## Sign-off
 
 The project needs `signoff`, the installed sign-off command. `make test` runs `signoff run` on
 signoff/insdbl.toml (the whole macro, with the drawn core's extracted netlist in every deck that holds it:
-Magic's extraction with parallel fingers merged by `make extracted`)
-and on signoff/insdbl_core.toml (the drawn core: Magic and KLayout DRC, netgen LVS, the extracted core's duty
-row, and a planted layout fault). Each simulates its benches at tt, ss_cold and ff_hot (and 30 fixed-seed
+Magic's extraction with parallel fingers merged by `make extracted`) and on signoff/insdbl_core.toml (the
+drawn core: Magic and KLayout DRC, netgen LVS, the extracted core's duty row on the same merged netlist, and
+a planted layout fault). Each simulates its benches at tt, ss_cold and ff_hot (and 30 fixed-seed
 mismatch samples for the mismatch row) and holds each figure to the locked rows in signoff/*.limits.toml.
 Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 signoff/pending.
 
-CI prints the simulation time by bench (scripts/ci_times.py) and its wall time. The clean-clone CI of
-commit 8d2fe4d (8 cores) took 2701 s; the simulations took 323 core-minutes, 206 of them in the 39 self-test
-runs, 58 in the 44 doubler runs and 29 in the core's own bench. The same simulations took 2092 s and 252
-core-minutes in the CI of f4eb4fb. That is over the 30 minutes and 200 CPU-minutes that CI aims at
-(signoff/pending, ci_time; design notes 31 and 32).
+CI prints the simulation time by bench (scripts/ci_times.py) and its wall time. Machines differ about four
+times per core, so CI's cost is judged against commit 9967f5c's on the same machine. On one machine (8
+cores) the clean-clone CI of 9967f5c took 753 s and 87.3 core-minutes, that of f4a99e1 532 s and 60.9
+core-minutes (0.70): the self-test 27.8 over 33 runs against 52.0 over 39, the doubler 19.5 over 44 runs of
+140 ns against 14.3 over 44 of 80 ns, the core's bench 4.7 against 10.1. That is under the 0.75 ceiling and
+over the 0.65 aimed at (signoff/pending, ci_time; design notes 35).
 
 ## Files
 
@@ -116,7 +124,8 @@ core-minutes in the CI of f4eb4fb. That is over the 30 minutes and 200 CPU-minut
   comparator, squarer, paths (run with `--schematic`: it probes the core's inner nodes), div8; crossings.toml
   (the corner crossings, outside CI).
 - rtl/selftest.sv — the self-test logic.
-- scripts/ — harmonics.py (the harmonic extractor), settle.py (the start-up measure), coldstart_compare.py,
+- scripts/ — harmonics.py (the harmonic extractor: ratio, duty, spurs, each path's alternate-edge error, and
+  the two-window settling check), settle.py (the start-up measure), coldstart_compare.py,
   merge_fingers.py (the extracted core's parallel fingers as m copies), the sizing-table builders
   (gmid_table.py, inv_table.py, centred_table.py, sym_table.py, on kit.py) and their tables in
   scripts/tables/ (generated, each saying by which script).

@@ -417,3 +417,22 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   gave stuck_moves 93 at ff_hot, and one without the output pull-down 937. Every self-test row holds at the
   three corners (`signoff sim signoff/insdbl.toml selftest --corner C`); a working self-test run at tt took
   about 0.7 of its time with the 82-device cell.
+
+## 35. CI cost as a ratio on one machine (R-11, R-12)
+- Seen: the same CI simulations took 81.7 core-minutes on one machine and 323 on another, and a landing's
+  CI may run on two slow cores; on this session's machine (8 cores) the clean-clone CI of 9967f5c took 753 s
+  and 87.3 core-minutes (self-test 52.0 over 39 runs, doubler 14.3 over 44, core bench 10.1 over 12, the rest
+  10.9). Six of the twelve dead-input self-test runs repeated the other six, since a dead input has no LO
+  and vin_pp changes nothing in it.
+- Fix: the lock runs the dead input once per frequency (rows selftest_dead_verdict and selftest_dead_done),
+  and the project's dead-input rows follow it to 0.3 Vpp; the 48-transistor prescaler (note 34); the core
+  configuration's bench on the merged netlist, which `make extracted` writes from Magic's netlist (the
+  configuration's core_netlist is left empty for `signoff extract`). The clean-clone CI of f4a99e1 on the
+  same machine took 532 s and 60.9 core-minutes, 0.70 of 9967f5c's: self-test 27.8 over 33 runs (0.53),
+  doubler 19.5 over 44 (1.36, its runs now 140 ns long, note 33), core bench 4.7 (0.47), div8 1.2 (the
+  four holds at 1 ns steps), startup 3.6, the start-up fault 2.9, jitter 1.1, loop 0.1.
+- Tried: the dead input's noise stepped every 100 ps in place of 50 ps took 0.85 of a dead-input run's time
+  (tt, 0.54 GHz, scratch runs side by side); it would change the stimulus for 2 core-minutes and was left.
+- Open: 0.70 is under the 0.75 ceiling but over the 0.65 aimed at. Scaled by their length, the 140 ns
+  doubler and core runs cost about 10 core-minutes more than 80 ns runs of the same decks would
+  (signoff/pending, ci_time).
