@@ -29,9 +29,10 @@ cco8 clk_out8 0 2f
 xln lo_b lo_out 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps=44.58 pd=44.58
 
-* Slow nodes near their running values, as in the doubler bench: Cc's gate node at the input stage's
-* bias plus the sine's value at t = 0, the triangle at VDD/2; the level shift, the reference and the
-* decision stage's gate from the operating point. The run is 140 ns, the two windows over its last 30 ns.
+* Slow nodes as in the doubler bench: Cc's gate node at the input stage's bias plus the sine's value at
+* t = 0, the triangle at VDD/2 (about 50 mV under its running value at this phase); the level shift, the
+* reference and the decision stage's gate from the operating point. The run is 140 ns, the two windows
+* over its last 30 ns.
 .ic v(xin.g)={vdd/2 + vin_pp/2*sin(phase*3.14159265/180)} v(xcore.tri)={vdd/2}
 
 * Step ceiling 10 ps: the edges are placed by the truncation-error control, not by the ceiling.

@@ -29,10 +29,11 @@ xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps
 cci8 clk_in8 0 2f
 cco8 clk_out8 0 2f
 
-* Slow nodes near their running values: Cc's gate node at the input stage's bias plus the sine's value
-* at t = 0, the triangle at VDD/2; the level shift, the reference and the decision stage's gate from the
-* operating point. What is left settles with the input stage's and the decision stage's bias loops
-* (15 to 60 ns), so the run is 140 ns and the extractor compares two windows over its last 30 ns.
+* Slow nodes: Cc's gate node at the input stage's bias plus the sine's value at t = 0, and the triangle at
+* VDD/2, about 50 mV under its running value at this phase (near its top; tt and ss_cold, 0.3 Vpp, 0.66
+* GHz); the level shift, the reference and the decision stage's gate from the operating point. What is
+* left settles with the input stage's and the decision stage's bias loops (15 to 60 ns), so the run is
+* 140 ns and the extractor compares two windows over its last 30 ns.
 .ic v(xtop.xin.g)={vdd/2 + vin_pp/2*sin(phase*3.14159265/180)} v(xtop.xcore.tri)={vdd/2}
 
 * KLU: a third faster than Sparse 1.3 on the extracted core, same figures.
