@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl timeout doubler test pytest signoff blocks tables coldstart clean layout extracted
+.PHONY: all setup rtl timeout doubler test pytest signoff blocks tables coldstart clean layout extracted records flow logic
 
 all: rtl
 
@@ -40,6 +40,10 @@ timeout: build/rtl/selftest_timeout.vvp
 build/rtl/selftest_timeout.vvp: rtl/selftest.sv tests/selftest_timeout_tb.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -s selftest_timeout_tb -o $@ rtl/selftest.sv tests/selftest_timeout_tb.sv
+
+# The self-test logic's bench around the model and its reset test, in Icarus (seconds; build/logic).
+logic:
+	bash rtl/logic_bench.sh
 
 # The drawn core: build/gds/insdbl_core.gds from layout/insdbl_core.py, its resistors and MIM capacitors drawn
 # by Magic's kit procedures (cached in build/layout).
@@ -87,6 +91,11 @@ tables: setup
 clean:
 	rm -rf build
 
+# The self-test logic through the stock OpenROAD flow to GDS, timed alone at the slow and the fast corner
+# (flow/run.sh; a few minutes on two cores).
+flow:
+	NUM_CORES=2 flow/run.sh build/flow
+
 # DR-7: the cold start (800 ns, its own two-window check) against the doubler bench at 0.3 Vpp and 0.66 GHz at
 # each corner, their figures side by side in doc/coldstart.md (failures too). Outside CI.
 COLDSTART_CORNERS ?= tt,ss_cold,ff_hot
@@ -95,3 +104,12 @@ COLDSTART_OUT ?= build/signoff/coldstart
 coldstart: setup extracted
 	python3 scripts/coldstart_compare.py --corners $(COLDSTART_CORNERS) --jobs 2 \
 	  --out $(COLDSTART_OUT) --record $(COLDSTART_RECORD)
+
+# The model's records outside CI: the model_sweep bench at each corner (settled block runs of the extracted
+# core, then the model over 0.54 to 0.66 GHz in 5 MHz steps), then doc/model-records.md and its plots
+# (model/records.py, with matplotlib in the venv). Failures are recorded there too.
+records: setup extracted
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	set -o pipefail; for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/insdbl.toml model_sweep --corner $$c --out build/signoff/records/$$c | tail -n 2 || exit 1; done
+	python3 model/records.py build/signoff/records --doc doc

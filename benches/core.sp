@@ -4,7 +4,7 @@ insdbl core: the drawn core from the input stage into the 50 fF load, test logic
 .param vin_pp=0.6 fin=6e8
 .include ../cells/insdbl_inbuf.spice
 .include ../cells/insdbl_core.spice
-.include ../cells/insdbl_div8.spice
+.include gated_prescaler.spice
 
 * Supply; the load inverter has its own supply.
 vdd vdd 0 {vdd}
@@ -14,16 +14,13 @@ vload vddl 0 {vdd}
 vsrc src 0 sin(0 {vin_pp/2} {fin} 0 0 {phase})
 rsrc src rf_in 50
 ibias vdd ibias 20u
-vten test_en 0 0
 
 xin vdd 0 rf_in bufo insdbl_inbuf
 xcore vdd 0 bufo ibias lo_out sq_tap insdbl_core
 
-* The core's other loads in the macro: both prescalers, gated off.
-xdi vdd 0 sq_tap test_en clk_in8 insdbl_div8
-xdo vdd 0 lo_out test_en clk_out8 insdbl_div8
-cci8 clk_in8 0 2f
-cco8 clk_out8 0 2f
+* The core's other loads in the macro: both prescalers gated off, as their clock pins see them.
+xdi vdd 0 sq_tap gated_prescaler
+xdo vdd 0 lo_out gated_prescaler
 
 * 50 fF gate load standing for the mixer LO buffer: N 10/0.15, P 22/0.15.
 xln lo_b lo_out 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58

@@ -50,7 +50,8 @@ module selftest (
 
   // clk_out8 domain: the counter
   // A doubler gives 8 +- 1, the +-1 being the two clocks' phase at the crossing. The count is frozen at
-  // most 3 clk_out8 cycles (22 ns) after the window closes, at least 28 ns before the tck edge that reads it.
+  // most 3 clk_out8 cycles (22.2 ns at 135 MHz) after the window closes, at least 27.8 ns before the tck
+  // edge that reads it.
   logic win_o1, win_o2;
 
   always_ff @(posedge clk_out8 or negedge test_en) begin

@@ -1,7 +1,10 @@
 """Simulation time of a sign-off run, by configuration and bench, from its run folders.
 
 Each ngspice run of signoff writes run.log.cmd as it starts and run.log until it ends, one thread a run,
-so the gap between the two files' times is the run's length in seconds of one core.
+so the gap between the two files' times is the run's length in seconds of one core. A command bench writes
+command.log.cmd and command.log alike; its gap is the command's wall time, which for the model's benches is
+their ngspice and Icarus runs one after another on one core. The flow's command (flow/run.sh) is place and
+route on up to two cores, not simulation: it is listed as its own line and left out of the simulation total.
 """
 
 import argparse
@@ -10,11 +13,17 @@ import os
 import sys
 
 
+NOT_SIMULATION = {"flow"}
+
+
 def bench_times(root):
     """{(configuration, bench): [seconds of each run]} under ROOT (build/signoff)."""
     times = collections.defaultdict(list)
     for folder, _, files in os.walk(root):
-        if "run.log.cmd" not in files or "run.log" not in files:
+        for log in ("run.log", "command.log"):
+            if log + ".cmd" in files and log in files:
+                break
+        else:
             continue
         parts = os.path.relpath(folder, root).split(os.sep)
         if len(parts) < 3:
@@ -24,8 +33,8 @@ def bench_times(root):
         if "faults" in parts:
             name = parts[parts.index("faults") + 1] if len(parts) > parts.index("faults") + 1 else "?"
             bench = f"fault {name}: {bench}" if bench != "faults" else f"fault {name}"
-        start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
-        end = os.path.getmtime(os.path.join(folder, "run.log"))
+        start = os.path.getmtime(os.path.join(folder, log + ".cmd"))
+        end = os.path.getmtime(os.path.join(folder, log))
         times[(configuration, bench)].append(max(end - start, 0.0))
     return times
 
@@ -42,11 +51,16 @@ def main():
         print(f"ci_times: no ngspice run folder under {args.root}", file=sys.stderr)
         return 1
     print(f"{'configuration':<14} {'bench':<34} {'runs':>5} {'core-min':>9} {'longest s':>10}")
-    total = 0.0
+    total, runs = 0.0, 0
     for (configuration, bench), seconds in sorted(times.items()):
-        total += sum(seconds)
-        print(f"{configuration:<14} {bench:<34} {len(seconds):>5} {sum(seconds) / 60:>9.1f} {max(seconds):>10.0f}")
-    print(f"{'all':<14} {'':<34} {sum(len(v) for v in times.values()):>5} {total / 60:>9.1f}")
+        name = bench
+        if bench in NOT_SIMULATION:
+            name = f"{bench} (not simulation)"
+        else:
+            total += sum(seconds)
+            runs += len(seconds)
+        print(f"{configuration:<14} {name:<34} {len(seconds):>5} {sum(seconds) / 60:>9.1f} {max(seconds):>10.0f}")
+    print(f"{'simulation':<14} {'':<34} {runs:>5} {total / 60:>9.1f}")
     return 0
 
 

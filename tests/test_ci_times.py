@@ -5,10 +5,10 @@ import os
 import ci_times
 
 
-def make_run(root, path, start, end):
+def make_run(root, path, start, end, log="run.log"):
     folder = os.path.join(root, *path)
     os.makedirs(folder)
-    for name, when in (("run.log.cmd", start), ("run.log", end)):
+    for name, when in ((log + ".cmd", start), (log, end)):
         file = os.path.join(folder, name)
         open(file, "w").close()
         os.utime(file, (when, when))
@@ -32,3 +32,19 @@ def test_folder_without_its_log_is_not_a_run(tmp_path):
     folder.mkdir(parents=True)
     (folder / "run.log.cmd").write_text("")
     assert ci_times.bench_times(str(tmp_path)) == {}
+
+
+def test_command_benches_counted_and_flow_kept_apart(tmp_path, capsys):
+    root = str(tmp_path)
+    make_run(root, ["insdbl", "spec", "doubler", "tt"], 1000, 1060)
+    make_run(root, ["insdbl", "spec", "model", "tt_a"], 1000, 1030, "command.log")
+    make_run(root, ["insdbl", "spec", "flow", "tt"], 1000, 1090, "command.log")
+    times = ci_times.bench_times(root)
+    assert times[("insdbl", "model")] == [30.0]
+    assert times[("insdbl", "flow")] == [90.0]
+    import sys
+    sys.argv = ["ci_times", root]
+    assert ci_times.main() == 0
+    out = capsys.readouterr().out
+    assert "flow (not simulation)" in out
+    assert out.strip().splitlines()[-1].split() == ["simulation", "2", "1.5"]

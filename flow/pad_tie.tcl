@@ -1,0 +1,2 @@
+# Tie cells keep a site free on each side
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

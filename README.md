@@ -91,10 +91,14 @@ make test       # the tests: harmonic-extractor tests, the drawn core, `signoff 
 Both set up what they need first (a Python venv under build/ with numpy, pytest and gdstk from PyPI, the
 self-test logic compiled for Icarus, and the drawn core). `.ci/run` calls `make test`.
 
-Other targets: `make timeout` (the self-test's timeout edge at nine phases of test_en in Icarus), `make
-coldstart` (the 800 ns cold start beside the doubler bench at each corner, recorded in doc/coldstart.md;
-minutes on two cores, outside CI), `make blocks` (block benches at the three corners) and `make tables` (the
-sizing tables from ngspice sweeps).
+Other targets: `make logic` (the self-test logic's self-checking bench around the model and its reset test,
+in Icarus), `make flow` (the self-test logic through the stock OpenROAD flow, timed at its slow and fast
+corners), `make records` (the model over 0.54 to 0.66 GHz in 5 MHz steps at each corner, recorded in
+doc/model-records.md with the datasheet's plots; outside CI, it installs matplotlib into the venv), `make
+timeout` (the self-test's timeout edge at nine phases of test_en in Icarus), `make coldstart` (the 800 ns
+cold start beside the doubler bench at each corner, recorded in doc/coldstart.md; minutes on two cores,
+outside CI), `make blocks` (block benches at the three corners) and `make tables` (the sizing tables from
+ngspice sweeps).
 
 ## Sign-off
 
@@ -122,15 +126,26 @@ over the 0.65 aimed at (signoff/pending, ci_time; design notes 35).
 - layout/ — insdbl_core.py (the drawn core) and plot.py (its picture).
 - benches/ — plain ngspice decks: doubler, core, selftest, loop, startup, jitter, coldstart; block benches
   comparator, squarer, paths (run with `--schematic`: it probes the core's inner nodes), div8; crossings.toml
-  (the corner crossings, outside CI).
-- rtl/selftest.sv — the self-test logic.
+  (the corner crossings, outside CI); gated_prescaler.spice (a prescaler gated off as its clock pin sees it,
+  the load of sq_tap and lo_out in the core bench and the model's block runs).
+- rtl/ — selftest.sv (the self-test logic), selftest_tb.sv (its self-checking bench around the model),
+  selftest_reset_tb.sv (the reset test) and logic_bench.sh, which runs both.
+- model/ — insdbl_model.sv (the real-number SystemVerilog model of the doubler and its prescalers),
+  model_tb.sv (the model alone at one frequency), blocks.sp and blocks.py (the block run of the extracted
+  core and the measurement of the model's parameters from it), model_bench.py (the model's command benches:
+  its agreement with the whole doubler, the block run with the model alone, the 200-draw mismatch sweep and
+  the records' sweep) and records.py (doc/model-records.md and the datasheet's plots).
+- flow/ — config.mk, selftest.sdc, two small hooks and run.sh: the stock OpenROAD flow on sky130hd.
 - scripts/ — harmonics.py (the harmonic extractor: ratio, duty, spurs, each path's alternate-edge error, and
   the two-window settling check), settle.py (the start-up measure), coldstart_compare.py,
   merge_fingers.py (the extracted core's parallel fingers as m copies), the sizing-table builders
   (gmid_table.py, inv_table.py, centred_table.py, sym_table.py, on kit.py) and their tables in
   scripts/tables/ (generated, each saying by which script).
-- tests/ — pytest known-answer tests, tests/cases/ (the project's own test inputs), tests/faults/ (planted
-  faults as patches), selftest_timeout_tb.sv.
+- tests/ — pytest known-answer tests (the harmonic extractor, the model and its block measurement, and the
+  other scripts), tests/cases/ (the project's own test inputs), tests/faults/ (planted faults as patches),
+  selftest_timeout_tb.sv.
 - signoff/ — insdbl.toml and insdbl_core.toml, the locked limits files, and pending.
-- doc/ — design_review.rst, design-notes.md, comparator-path.md, crossings.md, coldstart.md (made by `make
-  coldstart`), the layout picture.
+- doc/ — datasheet.md (with the tester procedure), design_review.rst, design-notes.md, comparator-path.md,
+  crossings.md, coldstart.md (made by `make coldstart`), model-records.md and the model's plots (made by
+  `make records`), selftest.md (the self-test logic and its bench), flow.md (the OpenROAD flow), prescaler.md,
+  the layout picture.

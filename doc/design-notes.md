@@ -436,3 +436,57 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
 - Open: 0.70 is under the 0.75 ceiling but over the 0.65 aimed at. Scaled by their length, the 140 ns
   doubler and core runs cost about 10 core-minutes more than 80 ns runs of the same decks would
   (signoff/pending, ci_time).
+
+## 36. The model's block parameters, measured inside the extracted core
+- Design: the model (model/insdbl_model.sv) takes its parameters from a block run of the input stage and the
+  extracted core as the macro has them (model/blocks.sp: the 50 ohm sine, the 50 fF load, both prescalers
+  gated off as their clock pins see them), at the case's amplitude and 0.6 GHz. model/blocks.py measures each
+  block at its own ports inside the core: the squared input's duty error at sq_int, the triangle's swing and
+  effective R1C1 at tri, the reference's lag (g2 through ref against the triangle's own mean), the
+  comparator's delay from g2 through ref to cmp for each direction, the direct path's from sq_int to dd, and
+  the splitters' and XOR's from dd and from cmp to lo_out. The model then places each period's four output
+  edges at the case's frequency with the exact RC crossings, which are T/4 (1 - T/(8 R1C1)) to first order.
+- Seen: the first measurement paired each XOR input edge with the next edge of lo_out. At ss_cold (1.2 Vpp,
+  0.6 GHz) the dd splitter and XOR take 425 to 432 ps, more than the 380 ps between lo_out's edges, so the
+  next lo_out edge after a dd edge was the comparator's: xor_dir_up read 9.4 ps and the model's duty 23.0%
+  against the transistors' 49.2% (`signoff sim` of the model bench, development run).
+- Fix: the XOR toggles lo_out once for each input edge, so the input edges of both paths in time order map
+  one to one onto lo_out's edges (blocks.xor_delays). That holds while the two inputs' delays differ by less
+  than the spacing of their edges, whatever each delay is. The lag is taken as a signed offset to the
+  nearest mean crossing, since each direction's own lag can be either sign.
+- Settling: at ss_cold, 0.3 Vpp, the block run's figures over its last 16 periods read the same duty within
+  0.14 pp from 60 ns on, but the comparator's up and down delays (their difference, the rise/fall imbalance)
+  move from 472 and 517 ps at 60 ns to 494 and 495 ps at 120 ns, with their mean within 1 ps. The model bench
+  in CI, whose row is on duty, runs its block runs and its whole doubler for 60 ns; the records (`make
+  records`) run the block runs for 140 ns, where the imbalance has settled.
+- Agreement: in development runs of the model bench (`signoff sim signoff/insdbl.toml model --corner C` on
+  the work tree, extracted core) the model's duty lies 0.18 to 0.78 pp above the transistors' at every
+  corner and input extreme, against the row's 2 pp. The model's triangle is an ideal RC, so its alternate
+  edges leave out the pair's loading of the triangle's ramps, and its fin suppression reads above the
+  transistors' at ss_cold, 0.3 Vpp, 0.66 GHz: 26.2 dB in a development run of `make records` against 23.2 dB
+  in the CI of f4a99e1.
+
+## 37. The self-test's clock crossings in OpenSTA
+- Seen: with the three clocks in `set_clock_groups -asynchronous`, OpenSTA let the groups override the
+  `set_max_delay` bounds on the synchronisers' inputs, and the path into win_o1 came out unconstrained
+  (slack INF), so a long route into a synchroniser would pass.
+- Fix: no clock groups. Each crossing has `set_max_delay -ignore_clock_latency` (one period of the faster
+  clock of the pair into win_o1 and done_t1, 27 ns for the held count into the tck domain, 3 ns for
+  test_en's clear) and `set_false_path -hold`, so every path between the clocks is bounded and none is timed
+  as a synchronous one (flow/selftest.sdc, doc/flow.md).
+
+## 38. A gated prescaler as its clock pin sees it
+- Seen: the core bench at ss_cold took 35 s a run with the two prescalers as insdbl_div8 and 19 s with only
+  the devices that their clock pins drive (benches/gated_prescaler.spice: the enable latch's clocked pfet and
+  the input NAND with en_n high and enl low, and their estimated wiring). The four runs' figures agreed within
+  0.006 ps of e_r and e_f, 0.001 pp of duty and 0.003 dB (`signoff sim signoff/insdbl_core.toml core --corner
+  ss_cold`, both decks).
+- Fix: the core bench and the model's block runs load sq_tap and lo_out with gated_prescaler. Benches that
+  are the whole macro (doubler, self-test, the model bench's whole doubler) keep insdbl_div8.
+
+## 39. The model placed edges from an LO gap
+- Seen: when lo_in pauses and starts again, the model took the gap as the first period. The reference's lag
+  grows with the square of the period, so two of that period's four edges got negative delays (about -1.1 us
+  after a 500 ns gap), which Icarus applies at once without a warning, and lo_out lost a rising edge.
+- Fix: a period longer than twice the last one restarts the model, which places no edges for it. The logic
+  bench waits 20 ns after each change of the LO, and its cases were not affected.
