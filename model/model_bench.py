@@ -8,9 +8,10 @@ is shared with another bench or kept between runs. Modes:
     agreement   the block run at the case's amplitude and 0.6 GHz, the model at the case's frequency, and the
                 whole doubler (benches/doubler.sp) at the case: duty_error_pp, model_duty_pct, transistor_duty_pct
     blocks      the block run and the model at the case alone: the model's figures and the block parameters
-    mc          at tt: block runs at both amplitudes, DRAWS mismatch draws of the block run at 0.3 Vpp for the
-                parameters' sigmas, then 200 fixed-seed draws of the model over the four input extremes:
-                h4_worst_db
+    mc          at tt: block runs of 100 ns at both amplitudes, DRAWS mismatch draws of the block run at 0.3 Vpp
+                for the parameters' sigmas, then 200 fixed-seed draws of the model over the four input
+                extremes: h4_worst_db. At 60 ns the comparator's up and down delays have not settled in each
+                draw, and their sigmas read about three times those of 100 ns runs.
     sweep       records outside CI: settled (140 ns) block runs at both amplitudes, then the model over 0.54
                 to 0.66 GHz in 5 MHz steps and its spectrum at 0.6 GHz, written to sweep.csv and spectrum.csv
 
@@ -43,6 +44,7 @@ MC_DRAWS = 200
 MC_SEED = 7
 EXTREMES = [(0.3, 5.4e8), (0.3, 6.6e8), (1.2, 5.4e8), (1.2, 6.6e8)]
 SWEEP_STOP = "140n"
+MC_STOP = "100n"
 SWEEP_STEPS = 24
 SWEEP_FIGURES = ["duty_pct", "e_r_ps", "e_f_ps", "fin_suppression_db", "h4_suppression_db"]
 SPECTRUM_HARMONICS = 10
@@ -194,7 +196,7 @@ def monte_carlo(env, draws):
         raise BenchError("the model's mismatch draws are taken about the typical corner")
     directory = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
-    nominal = {vin_pp: block_run(env, os.path.join(directory, f"blocks_{vin_pp:g}"), vin_pp)
+    nominal = {vin_pp: block_run(env, os.path.join(directory, f"blocks_{vin_pp:g}"), vin_pp, stop=MC_STOP)
                for vin_pp in sorted({vin for vin, _ in EXTREMES})}
     samples = []
     for seed in range(1, draws + 1):
@@ -203,7 +205,7 @@ def monte_carlo(env, draws):
         os.makedirs(folder, exist_ok=True)
         with open(header, "w") as stream:
             stream.write(mismatch_header(env, seed))
-        samples.append(block_run(env, folder, 0.3, header))
+        samples.append(block_run(env, folder, 0.3, header, stop=MC_STOP))
     sigma = {name: float(np.std([sample[name] for sample in samples], ddof=1)) for name in MISMATCH}
     for name in MISMATCH:
         print(f"sigma_{name} = {sigma[name]:.4g}")

@@ -458,7 +458,10 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   0.14 pp from 60 ns on, but the comparator's up and down delays (their difference, the rise/fall imbalance)
   move from 472 and 517 ps at 60 ns to 494 and 495 ps at 120 ns, with their mean within 1 ps. The model bench
   in CI, whose row is on duty, runs its block runs and its whole doubler for 60 ns; the records (`make
-  records`) run the block runs for 140 ns, where the imbalance has settled.
+  records`) run the block runs for 140 ns, where the imbalance has settled. The mismatch sweep (model_mc)
+  takes its sigmas from 100 ns draws: over the same 8 draws at 60 ns the comparator's up and down delays
+  spread by 7.9 and 9.8 ps, at 100 ns by 2.7 and 3.4 ps, and model_h4 read 16.5 against 18.9 dB (CI of
+  d9696a4, and a development run at 100 ns).
 - Agreement: in development runs of the model bench (`signoff sim signoff/insdbl.toml model --corner C` on
   the work tree, extracted core) the model's duty lies 0.18 to 0.78 pp above the transistors' at every
   corner and input extreme, against the row's 2 pp. The model's triangle is an ideal RC, so its alternate
