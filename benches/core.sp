@@ -35,6 +35,7 @@ xlp lo_b lo_out vddl vddl sky130_fd_pr__pfet_01v8 w=22 l=0.15 as=6.38 ad=6.38 ps
 * Step ceiling 10 ps: the edges are placed by the truncation-error control, not by the ceiling.
 * Against 4 ps it moves duty by up to 0.15 pp and fin suppression by up to 0.34 dB, in half to two
 * thirds of the time (design notes 31).
+.options klu
 .tran 1p 140n 0 10p
 .save v(lo_out)
 .control

@@ -16,6 +16,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 DUTY_LIMITS = (44.0, 56.0)
 SUPPRESSION_LIMIT = 25.0
 TABLE_FREQUENCIES = [5.4e8, 5.7e8, 6.0e8, 6.3e8, 6.6e8]
+MADE_BY = {"Software": "model/records.py (make records)"}
 
 
 def read(path):
@@ -56,7 +57,7 @@ def plot(sweeps, spectra, folder):
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=7, ncol=2)
         fig.tight_layout()
-        fig.savefig(os.path.join(folder, name))
+        fig.savefig(os.path.join(folder, name), metadata=MADE_BY)
         plt.close(fig)
         made.append(name)
 
@@ -74,7 +75,7 @@ def plot(sweeps, spectra, folder):
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(os.path.join(folder, "model_spectrum.png"))
+    fig.savefig(os.path.join(folder, "model_spectrum.png"), metadata=MADE_BY)
     plt.close(fig)
     made.append("model_spectrum.png")
     return made

@@ -5,6 +5,8 @@ so the gap between the two files' times is the run's length in seconds of one co
 command.log.cmd and command.log alike; its gap is the command's wall time, which for the model's benches is
 their ngspice and Icarus runs one after another on one core. The flow's command (flow/run.sh) is place and
 route on up to two cores, not simulation: it is listed as its own line and left out of the simulation total.
+A fault's folder holds signoff's log of the fault's whole run (run.log.cmd and run.log) beside the runs of
+its rows under run/; that log spans its runs in parallel and is not counted again.
 """
 
 import argparse
@@ -28,6 +30,8 @@ def bench_times(root):
         parts = os.path.relpath(folder, root).split(os.sep)
         if len(parts) < 3:
             continue
+        if len(parts) == 3 and parts[1] == "faults":
+            continue  # signoff's own log of a fault's whole run, which holds that fault's runs below it
         configuration = parts[0]
         bench = parts[-2]
         if "faults" in parts:

@@ -7,7 +7,7 @@ import ci_times
 
 def make_run(root, path, start, end, log="run.log"):
     folder = os.path.join(root, *path)
-    os.makedirs(folder)
+    os.makedirs(folder, exist_ok=True)
     for name, when in ((log + ".cmd", start), (log, end)):
         file = os.path.join(folder, name)
         open(file, "w").close()
@@ -19,6 +19,7 @@ def test_runs_grouped_by_configuration_and_bench(tmp_path):
     make_run(root, ["insdbl", "spec", "doubler", "tt_a"], 1000, 1120)
     make_run(root, ["insdbl", "spec", "doubler", "tt_b"], 1000, 1060)
     make_run(root, ["insdbl", "faults", "slip", "run", "spec", "startup", "tt"], 2000, 2030)
+    make_run(root, ["insdbl", "faults", "slip"], 1990, 2040)
     make_run(root, ["insdbl_core", "spec", "core", "tt"], 3000, 3010)
     times = ci_times.bench_times(root)
     assert sorted(times[("insdbl", "doubler")]) == [60.0, 120.0]
