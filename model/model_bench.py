@@ -5,8 +5,9 @@ Run from the project's root by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, 
 SIGNOFF_VDD, SIGNOFF_VIN_PP and SIGNOFF_FIN. Every simulation runs in its own folder under SIGNOFF_DIR; nothing
 is shared with another bench or kept between runs. Modes:
 
-    agreement   the block run at the case's amplitude and 0.6 GHz, the model at the case's frequency, and the
-                whole doubler (benches/doubler.sp) at the case: duty_error_pp, model_duty_pct, transistor_duty_pct
+    agreement   the block run (60 ns) at the case's amplitude and 0.6 GHz, the model at the case's frequency, and
+                the whole doubler (benches/doubler.sp, run 60 ns) at the case: duty_error_pp, model_duty_pct,
+                transistor_duty_pct
     blocks      the block run and the model at the case alone: the model's figures and the block parameters
     mc          at tt: block runs of 100 ns at both amplitudes, DRAWS mismatch draws of the block run at 0.3 Vpp
                 for the parameters' sigmas, then 200 fixed-seed draws of the model over the four input
