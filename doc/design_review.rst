@@ -20,7 +20,9 @@ suppression, and the mismatch row, whose 30 draws now fall on other devices, rea
 5.1, least 26.6) against 21.7 dB. The clean-clone CI of commit f4a99e1 runs the doubler and core benches for
 140 ns from a starting phase where the operating point agrees with the running circuit, with two windows
 that must agree (design notes 33), and a 48-transistor prescaler (design notes 34); rows R-8 to R-12 name it
-as "CI of f4a99e1".
+as "CI of f4a99e1". Rows R-13 to R-16 are faults that the runs of the fourth landing (the model, the
+self-test logic's bench and flow) showed in that work; they name the clean-clone CI of commit 0e9182a as "CI
+of 0e9182a".
 
 Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
 
@@ -225,11 +227,11 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - Doubler at ss_cold, 0.3 Vpp, 0.66 GHz: e_r 22.7, e_f 22.5 ps, fin suppression 23.2 dB (CI of f4a99e1,
        extracted; open, signoff/pending); tests/test_harmonics.py.
    * - R-10
-     - Mismatch: the comparator path carries most of the spread (|e_f| mean 10.0, spread 5.9 ps).
+     - Mismatch: the comparator path carries most of the spread (\|e_f\| mean 10.0, spread 5.9 ps).
      - blocks
      - Open until the alternate-edge work: a mismatch budget by device group, sigma of e_r and e_f at most
        2.5 ps each.
-     - Row fin_suppression_mismatch 18.8 dB (mean 31.9, sigma 4.4; |e_f| 12.6 ps with a spread of 4.9, |e_r|
+     - Row fin_suppression_mismatch 18.8 dB (mean 31.9, sigma 4.4; \|e_f\| 12.6 ps with a spread of 4.9, \|e_r\|
        3.9 with 2.9; CI of f4a99e1, extracted, settled runs; open, signoff/pending).
    * - R-11
      - The dead-input runs were duplicates: scenario 1 reads the same at 0.3 and 1.2 Vpp.
@@ -248,3 +250,35 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - CI of f4a99e1 against that of 9967f5c on one machine: 60.9 against 87.3 core-minutes (0.70; self-test
        0.53), 532 s against 753 s; div8 bench: the four holds still at every corner, 1.72 GHz divided at
        ss_cold, idle 0.467 uA at ff_hot (signoff/pending, ci_time).
+   * - R-13
+     - The model's block measurement took the next lo_out edge after each XOR input edge as the one it made.
+       At ss_cold the dd splitter and XOR take 425 to 432 ps, more than the 380 ps between lo_out's edges, and
+       the model's duty read 23.0% against the transistors' 49.2% (1.2 Vpp, 0.66 GHz).
+     - blocks
+     - Input edges of both paths in time order map one to one onto lo_out's edges (model/blocks.py,
+       xor_delays); design notes 36.
+     - Row model_duty: 0.18 to 0.80 pp at every corner and input extreme (CI of 0e9182a, model against
+       extracted); tests/test_model.py, a case with an XOR delay over T/4.
+   * - R-14
+     - With the three clocks in asynchronous clock groups, OpenSTA dropped the max-delay bounds on the
+       synchronisers' inputs: the path into win_o1 read slack INF.
+     - risks
+     - No clock groups; each crossing has a max delay without clock latency and no hold check
+       (flow/selftest.sdc); design notes 37.
+     - Rows flow_route 0, flow_slack_slow 0.437 ns, flow_slack_fast 0.159 ns (CI of 0e9182a, logic); every
+       crossing reported as a bounded path (doc/flow.md).
+   * - R-15
+     - The model took an LO gap as a period: after 500 ns without lo_in edges two of its edges were placed
+       about 1.1 us in the past, and lo_out lost a rising edge.
+     - minor
+     - A period over twice the last one restarts the model (model/insdbl_model.sv); design notes 39.
+     - Row logic_bench 0 failures over 28 cases and 48 random phases (CI of 0e9182a, logic).
+   * - R-16
+     - CI's cost with the model's runs: the model bench's block runs, its whole doublers and the mismatch
+       draws add about 5 core-minutes, against 4.4 left under the 0.75 ceiling by the CI of f4a99e1.
+     - risks
+     - The core bench and the block runs load sq_tap and lo_out with a gated prescaler as its clock pin sees
+       it (benches/gated_prescaler.spice; the core bench's figures within 0.006 ps, in 0.54 of the time); the
+       model bench's block runs and whole doublers run 60 ns for its duty row; design notes 38 and 40.
+     - CI of 0e9182a against that of 9967f5c, one after the other on one machine: 48.0 against 66.5
+       core-minutes (0.72), 512 s against 580 s (signoff/pending, ci_time).

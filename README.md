@@ -25,8 +25,11 @@ clock) checks that the macro doubles.
 
 Figures from `signoff run` (`make test`) on the whole macro with the drawn core extracted (wiring
 capacitance, each transistor's parallel fingers as one device with m copies; the input stage and the
-prescalers schematic), from the clean-clone CI of commit f4a99e1, 2026-12-25. Each row holds over 0.3 to
-1.2 Vpp and 0.54 to 0.66 GHz; a range is over those four input extremes.
+prescalers schematic), from the clean-clone CI of commit 0e9182a, 2026-12-25. Each row holds over 0.3 to
+1.2 Vpp and 0.54 to 0.66 GHz; a range is over those four input extremes. The model's rows compare the
+real-number model, with its parameters from block runs of the extracted core at the same corner, with the
+transistors; the logic's rows are the self-test's RTL and its routed netlist. doc/datasheet.md gives the
+same figures for the integrator, with the tester procedure.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -46,6 +49,13 @@ prescalers schematic), from the clean-clone CI of commit f4a99e1, 2026-12-25. Ea
 | additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.24 ps (misses) | 1.02 ps (misses) |
 | fourth harmonic below the doubled tone | (no row) | 23.6 to 36.0 dB | 21.4 to 26.9 dB | 24.8 to 29.6 dB |
 | alternate-edge errors \|e_r\|, \|e_f\| | (no row) | 2.0 to 9.1, 10.9 to 12.5 ps | 10.4 to 22.7, 15.2 to 22.5 ps | 1.8 to 10.8, 0.3 to 1.7 ps |
+| model duty against the whole doubler's (model) | <= 2 pp | 0.18 to 0.69 pp | 0.36 to 0.75 pp | 0.23 to 0.80 pp |
+| model duty, block run at 0.3 Vpp, 0.54 GHz (project row, model) | 44 to 56% | 50.3% | 48.1% | 48.9% |
+| fourth harmonic, worst of 200 model draws (stretch, model) | >= 20 dB | 18.9 dB (misses) | | |
+| self-test logic: failed checks of its bench around the model | 0 | 0 | | |
+| self-test logic: unknown outputs after the reset test (Icarus) | 0 | 0 | | |
+| self-test logic: detailed-route violations (OpenROAD, sky130_fd_sc_hd) | 0 | 0 | | |
+| self-test logic: worst slack at the slow / fast corner, 5% derate | >= 0 ns | 0.437 / 0.159 ns | | |
 
 Each doubler run starts at the sine's phase where the operating point agrees with the running circuit, from
 an .ic on the input stage's gate and the triangle, and runs 140 ns; the harmonic extractor reads two windows
@@ -105,18 +115,25 @@ ngspice sweeps).
 The project needs `signoff`, the installed sign-off command. `make test` runs `signoff run` on
 signoff/insdbl.toml (the whole macro, with the drawn core's extracted netlist in every deck that holds it:
 Magic's extraction with parallel fingers merged by `make extracted`) and on signoff/insdbl_core.toml (the
-drawn core: Magic and KLayout DRC, netgen LVS, the extracted core's duty row on the same merged netlist, and
-a planted layout fault). Each simulates its benches at tt, ss_cold and ff_hot (and 30 fixed-seed
-mismatch samples for the mismatch row) and holds each figure to the locked rows in signoff/*.limits.toml.
-Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
-signoff/pending.
+drawn core: Magic and KLayout DRC, netgen LVS, the extracted core's duty row on the same merged netlist).
+Each simulates its benches at tt, ss_cold and ff_hot (and 30 fixed-seed mismatch samples for the mismatch
+row) and holds each figure to the locked rows in signoff/*.limits.toml. The model's, the logic's and the
+flow's benches are command benches in signoff/insdbl.toml. Four planted faults, each a patch in
+tests/faults/ applied to a copy, must each break a passing row: a decimal slip in the input stage's coupling
+capacitor (the start-up row), the squarer's direct-path driver a decimal place too narrow (the model's own
+duty, through the block runs of the copy's redrawn core), the pass window's lower bound off by one (the
+logic bench) and the load mirror's gate strapped to the wrong drain in the layout (LVS). Only the last line
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
-CI prints the simulation time by bench (scripts/ci_times.py) and its wall time. Machines differ about four
-times per core, so CI's cost is judged against commit 9967f5c's on the same machine. On one machine (8
-cores) the clean-clone CI of 9967f5c took 753 s and 87.3 core-minutes, that of f4a99e1 532 s and 60.9
-core-minutes (0.70): the self-test 27.8 over 33 runs against 52.0 over 39, the doubler 19.5 over 44 runs of
-140 ns against 14.3 over 44 of 80 ns, the core's bench 4.7 against 10.1. That is under the 0.75 ceiling and
-over the 0.65 aimed at (signoff/pending, ci_time; design notes 35).
+CI prints the simulation time by bench (scripts/ci_times.py; the flow's place and route on its own line,
+outside the simulation total) and its wall time. Machines differ about four times per core, so CI's cost is
+judged against commit 9967f5c's on the same machine. On one machine (8 cores) the clean-clone CI of 9967f5c
+took 580 s and 66.5 core-minutes of simulation, and that of 0e9182a right after it 512 s and 48.0 (0.72):
+the self-test 20.1 over 33 runs against 40.1 over 39, the doubler 14.3 over 44 runs of 140 ns against 11.9
+over 44 of 80 ns, the core's bench 2.1 against 6.5, the model's benches 4.4 (the model bench 2.5, model_mc
+1.4, model_blocks and its fault 0.5), and the flow 66 s of place and route outside that total. That is under
+the 0.75 ceiling, by less than the spread of about a tenth that the machine itself gives such readings, and
+over the 0.65 aimed at (signoff/pending, ci_time; design notes 40).
 
 ## Files
 

@@ -493,3 +493,33 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   after a 500 ns gap), which Icarus applies at once without a warning, and lo_out lost a rising edge.
 - Fix: a period longer than twice the last one restarts the model, which places no edges for it. The logic
   bench waits 20 ns after each change of the LO, and its cases were not affected.
+
+## 40. CI's cost with the model, the logic and the flow (R-16)
+- Seen: the model's benches add block runs, whole doublers and mismatch draws to every CI. Over the
+  clean-clone CI of 0e9182a (scripts/ci_times.py, one core a run) they took 4.4 core-minutes: the model
+  bench 2.5 (12 runs, each a 60 ns block run, the model and a 60 ns whole doubler), model_mc 1.4 (two
+  nominal and 8 mismatch block runs of 100 ns, then 800 model runs), model_blocks 0.3 and its circuit fault
+  0.2. The logic bench and its fault take under a second, and the flow 66 s of place and route on two
+  cores, which ci_times lists on its own line outside the simulation total. The CI of f4a99e1 had left 4.4
+  core-minutes under the 0.75 ceiling.
+- Fix: the core bench loads sq_tap and lo_out with the gated prescaler as its clock pins see it (note 38)
+  and runs with KLU, as the doubler deck does (the same figures to the last printed digit at ss_cold, in
+  two thirds of the time); the model bench's runs are 60 ns, which its duty row allows (note 36).
+- Also: ci_times counted each fault's whole-run log (signoff's own log, spanning that fault's runs in
+  parallel) beside the runs themselves, 0.3 to 1.3 core-minutes a CI; it now counts the runs alone, and the
+  figures below are recounted so, 9967f5c's too.
+- Measured on this session's machine (8 cores), one CI after the other in clean clones with an empty HOME:
+  9967f5c took 580 s and 66.5 core-minutes, 0e9182a 512 s and 48.0 (0.72 of it), and d9696a4, a few minutes
+  earlier with the same simulations but 60 ns mismatch draws and the core bench on Sparse, 567 s and 54.4
+  (0.82). The benches that did not change between the commits (startup, jitter, the start-up fault) took 8%
+  longer in the CI of d9696a4 than in that of 9967f5c and the same time in that of 0e9182a (6.4, 5.9 and
+  5.9 core-minutes), so the machine itself moves these readings by about a tenth. A pair run at the same time (5ea620f beside 9967f5c) read 110.5
+  against 137.3 core-minutes (0.80), with the unchanged benches 1.38 times slower in the first, so runs side
+  by side do not share the machine evenly and are not a measure.
+- Tried and left: a 20 ps step ceiling in the self-test deck in place of 10 ps (the same figures at tt in 0.93
+  of the time; at 40 ps d_cosim stopped on a time reversal at 0.66 GHz), and a 50 ps one in the start-up deck
+  in place of 20 ps (0.65 of the time at ss_cold, but the decision stage's bias then ramped by up to 2.2 mV
+  over the run against 0.13 mV, and at 100 ps the decision stage never settled); `signoff sim` of copies of
+  the decks.
+- Open: the cost reads 0.72 of 9967f5c's, under the 0.75 ceiling by less than the machine's own spread,
+  and over the 0.65 aimed at (signoff/pending, ci_time).

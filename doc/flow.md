@@ -100,7 +100,9 @@ the two is under the count's max delay.
 ## Figures of the last run
 
 `make flow` on the work tree over commit 214101f, with the flow files not yet committed, took 79 s of wall
-time on two cores. The same figures came from `signoff sim` with the flow as a command bench (80 s).
+time on two cores. The same figures came from `signoff sim` with the flow as a command bench (80 s), and
+the clean-clone CIs of commits d9696a4 and 0e9182a read the same three figures (route violations 0, slack
+0.437 ns slow and 0.159 ns fast) in 69 and 66 s.
 
 | figure | value |
 |---|---|

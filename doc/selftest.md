@@ -92,10 +92,9 @@ example, ratio 1.75 gives exactly 7.
 
 ### Cases and results
 
-Last run: `make logic` (rtl/logic_bench.sh, Icarus Verilog 13.0) on the tree of commit 214101f with these
-files added, under 1 s of CPU, and `signoff sim build/logiccheck/logic.toml logic --corner tt` on a scratch
-configuration (rows logic_bench and logic_reset met, 0 and 0). The edge is the tck edge after test_en on which
-done rose.
+Last run: the logic bench of `signoff run` in the clean-clone CI of commit 0e9182a (rtl/logic_bench.sh,
+Icarus Verilog 13.0, under 1 s of CPU; rows logic_bench and logic_reset met, 0 and 0, and the logic fault
+caught with 5 failures). The edge is the tck edge after test_en on which done rose.
 
 | case | expected (edge, fail, count) | came | verdict |
 |---|---|---|---|
