@@ -131,9 +131,10 @@ judged against commit 9967f5c's on the same machine. On one machine (8 cores) th
 took 580 s and 66.5 core-minutes of simulation, and that of 0e9182a right after it 512 s and 48.0 (0.72):
 the self-test 20.1 over 33 runs against 40.1 over 39, the doubler 14.3 over 44 runs of 140 ns against 11.9
 over 44 of 80 ns, the core's bench 2.1 against 6.5, the model's benches 4.4 (the model bench 2.5, model_mc
-1.4, model_blocks and its fault 0.5), and the flow 66 s of place and route outside that total. That is under
-the 0.75 ceiling, by less than the spread of about a tenth that the machine itself gives such readings, and
-over the 0.65 aimed at (signoff/pending, ci_time; design notes 40).
+1.4, model_blocks and its fault 0.5), and the flow 66 s of place and route outside that total. A second pair,
+3944386 and then 9967f5c, read 48.3 against 72.4 core-minutes (0.67). That is under the 0.75 ceiling, by
+less than the spread of about a tenth that the machine itself gives such readings, and over the 0.65 aimed
+at (signoff/pending, ci_time; design notes 40).
 
 ## Files
 

@@ -521,5 +521,8 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   in place of 20 ps (0.65 of the time at ss_cold, but the decision stage's bias then ramped by up to 2.2 mV
   over the run against 0.13 mV, and at 100 ps the decision stage never settled); `signoff sim` of copies of
   the decks.
-- Open: the cost reads 0.72 of 9967f5c's, under the 0.75 ceiling by less than the machine's own spread,
-  and over the 0.65 aimed at (signoff/pending, ci_time).
+- A second pair, 3944386 (this landing's documents over 0e9182a's simulations, with the core bench on KLU)
+  and then 9967f5c, read 48.3 against 72.4 core-minutes (0.67) and 515 s against 638 s, with the unchanged
+  benches 10% slower in the second run (5.6 and 6.2 core-minutes).
+- Open: the cost reads 0.67 and 0.72 of 9967f5c's in the two pairs, under the 0.75 ceiling by less than the
+  machine's own spread, and over the 0.65 aimed at (signoff/pending, ci_time).
