@@ -5,6 +5,10 @@
 // from runs of the extracted core (model/blocks.py) and are given as plusargs; the defaults are typical.
 // The two prescalers divide lo_in and lo_out by 8 while test_en is high.
 
+`define BLOCK_PARAMETER(name, value) \
+  real name = value; \
+  initial void'($value$plusargs(`"name=%f`", name));
+
 module insdbl_model (
     input  logic lo_in,     // the LO, high while the sine at rf_in is above its mean
     input  logic test_en,
@@ -18,36 +22,21 @@ module insdbl_model (
     output real  h4_suppression_db
 );
 
-  // block parameters, tt, 0.3 Vpp, 0.6 GHz
-  real vdd = 1.8;
-  real sq_duty_ps = 1.6;
-  real tau1_ns = 3.15;
-  real tau2_ns = 7.0;
-  real cmp_up_ps = 375.7;
-  real cmp_down_ps = 369.3;
-  real dir_up_ps = 305.9;
-  real dir_down_ps = 303.7;
-  real xor_dir_up_ps = 287.0;
-  real xor_dir_down_ps = 288.1;
-  real xor_cmp_up_ps = 265.1;
-  real xor_cmp_down_ps = 279.1;
+  // block parameters, tt, 0.3 Vpp, 0.6 GHz, each taken from a plusarg of its name when one is given
+  `BLOCK_PARAMETER(vdd, 1.8)
+  `BLOCK_PARAMETER(sq_duty_ps, 1.6)
+  `BLOCK_PARAMETER(tau1_ns, 3.15)
+  `BLOCK_PARAMETER(tau2_ns, 7.0)
+  `BLOCK_PARAMETER(cmp_up_ps, 375.7)
+  `BLOCK_PARAMETER(cmp_down_ps, 369.3)
+  `BLOCK_PARAMETER(dir_up_ps, 305.9)
+  `BLOCK_PARAMETER(dir_down_ps, 303.7)
+  `BLOCK_PARAMETER(xor_dir_up_ps, 287.0)
+  `BLOCK_PARAMETER(xor_dir_down_ps, 288.1)
+  `BLOCK_PARAMETER(xor_cmp_up_ps, 265.1)
+  `BLOCK_PARAMETER(xor_cmp_down_ps, 279.1)
   integer dir_lo_rises = 1;
-
-  initial begin
-    void'($value$plusargs("vdd=%f", vdd));
-    void'($value$plusargs("sq_duty_ps=%f", sq_duty_ps));
-    void'($value$plusargs("tau1_ns=%f", tau1_ns));
-    void'($value$plusargs("tau2_ns=%f", tau2_ns));
-    void'($value$plusargs("cmp_up_ps=%f", cmp_up_ps));
-    void'($value$plusargs("cmp_down_ps=%f", cmp_down_ps));
-    void'($value$plusargs("dir_up_ps=%f", dir_up_ps));
-    void'($value$plusargs("dir_down_ps=%f", dir_down_ps));
-    void'($value$plusargs("xor_dir_up_ps=%f", xor_dir_up_ps));
-    void'($value$plusargs("xor_dir_down_ps=%f", xor_dir_down_ps));
-    void'($value$plusargs("xor_cmp_up_ps=%f", xor_cmp_up_ps));
-    void'($value$plusargs("xor_cmp_down_ps=%f", xor_cmp_down_ps));
-    void'($value$plusargs("dir_lo_rises=%d", dir_lo_rises));
-  end
+  initial void'($value$plusargs("dir_lo_rises=%d", dir_lo_rises));
 
   localparam real PI = 3.14159265358979;
 

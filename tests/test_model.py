@@ -212,8 +212,10 @@ def test_missing_block_file_fails(tmp_path):
 # ---------------------------------------------------------------------------------------------------------------
 # The real-number model (model/insdbl_model.sv in model/model_tb.sv)
 
-DEFAULTS = {name: float(value) for name, value in re.findall(
-    r"^\s*(?:real|integer) (\w+) = ([-+.\deE]+);", MODEL[0].read_text(), re.M)}
+DEFAULTS = {real or integer: float(real_value or integer_value)
+            for real, real_value, integer, integer_value in re.findall(
+                r"^\s*(?:`BLOCK_PARAMETER\((\w+), ([-+.\deE]+)\)|integer (\w+) = ([-+.\deE]+);)",
+                MODEL[0].read_text(), re.M)}
 CHOSEN = dict(vdd=1.62, sq_duty_ps=-7.5, tau1_ns=2.4, tau2_ns=5.5, cmp_up_ps=420.0, cmp_down_ps=395.0,
               dir_up_ps=280.0, dir_down_ps=318.0, xor_dir_up_ps=301.0, xor_dir_down_ps=262.0,
               xor_cmp_up_ps=255.0, xor_cmp_down_ps=290.0, dir_lo_rises=1)
