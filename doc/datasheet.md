@@ -90,13 +90,14 @@ follows the duty, and the odd harmonics follow the spacing of alternate pulses:
 
 ![Model output spectrum](model_spectrum.png)
 
-The drawn core (squarer, integrator, comparator and XOR), 9421 um2:
+The drawn core (squarer, integrator, comparator and XOR), 9421 um2 (sign-off figure insdbl_core.area_um2,
+CI of 0e9182a; picture by layout/plot.py):
 
 ![The drawn core](insdbl_core_layout.png)
 
-The model's duty agrees with the transistors' within 0.8 pp at every corner (row model_duty). Its
-input-frequency suppression leaves out the pair's loading of the triangle's ramps, so it reads up to a few
-dB above the transistors at ss_cold (doc/model-records.md).
+The model's duty agrees with the transistors' within 0.8 pp at every corner (row model_duty, CI of
+0e9182a, model against extracted). Its input-frequency suppression leaves out the pair's loading of the
+triangle's ramps, so it reads up to a few dB above the transistors at ss_cold (doc/model-records.md).
 
 ## Supply current
 
@@ -122,7 +123,8 @@ prescaler (32 LO periods) a doubler gives 8 cycles of the output prescaler, and 
 to 9. The margin of one each way covers the phase of the two prescaled clocks at the logic's crossings.
 
 1. Power the macro, give ibias its 20 uA and drive the LO at rf_in, with test_en low. Wait at least 1 us, so
-   that every self-biased stage has settled (the slowest took 256 ns at ss_cold).
+   that every self-biased stage has settled (the slowest took 256 ns at ss_cold: row startup, schematic, CI
+   of 0e9182a).
 2. Run tck at 20 MHz. test_en may rise at any phase against tck.
 3. Raise test_en and keep it high.
 4. Read done, fail and count[3:0] on the 9th tck rising edge after test_en rose, or later (450 ns at 20
@@ -136,6 +138,8 @@ to 9. The margin of one each way covers the phase of the two prescaled clocks at
 | output stuck low or high | 1 | 1 | 0 | the 3rd or 4th tck edge |
 | output at the input frequency | 1 | 1 | 4 | the 3rd or 4th tck edge |
 | output at 1.5 or 2.5 times the input frequency | 1 | 1 | 6 or 10 | the 3rd or 4th tck edge |
+
+The counts and tck edges in this table come from the logic bench around the model (logic, CI of 0e9182a).
 
 The timeout latches done with fail on the 8th tck rising edge after test_en, unless the window's done came
 first. If test_en rises within the first synchroniser flop's recovery and removal window around a tck edge,
