@@ -2,21 +2,22 @@
 .subckt insdbl_xor vdd vss dir cmp lo
 
 * direct path
-* Six equal standard-Vt inverters, about 230 ps at tt. Their delay scales over the corners as the
-* comparator's does (x1.4 at ss_cold, x0.8 at ff_hot); lvt stages scaled x1.2 and left 10 pp of duty
-* spread. Equal stages in pairs keep the squared input's duty.
-XMl1n l1 dir vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XMl1p l1 dir vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMl2n l2 l1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XMl2p l2 l1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMl3n l3 l2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XMl3p l3 l2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMl4n l4 l3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XMl4p l4 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMl5n l5 l4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XMl5p l5 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMl6n dd l5 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 as=0.348 ad=0.348 ps=2.98 pd=2.98
-XMl6p dd l5 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* Two stages, each two units of the comparator's i2 cell driving a MIM capacitor of the integrator's kind.
+* The comparator's delay is a slow ramp through self-biased lvt-mix stages and follows process, temperature
+* and the passives as well as the supply. With the capacitor most of each stage's load, these stages follow
+* the same terms, where rail-driven standard-Vt inverters follow mostly the supply (scripts/direct_table.py).
+* Two units a stage halve the spread that each device's current mismatch puts between its rise and fall.
+* 8.9 x 8.9 um centres the duty over the corners.
+XMl1a l1 dir vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=10 as=0.87 ad=0.725 ps=9.48 pd=7.9
+XMl1b l1 dir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
+XMl1c l1 dir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=10 as=2.61 ad=2.175 ps=21.48 pd=17.9
+XCl1 l1 vss sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9 mult=1
+* The second stage's input is the first one's slow ramp, on which its standard-Vt nfet turns on late; fourteen
+* lvt fingers in place of ten bring its fall level with its rise.
+XMl2a dd l1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=14 as=1.16 ad=1.015 ps=12.64 pd=11.06
+XMl2b dd l1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
+XMl2c dd l1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=10 as=2.61 ad=2.175 ps=21.48 pd=17.9
+XCl2 dd vss sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9 mult=1
 
 * splitter on cmp
 * True side through two inverters, complement through a pass gate held on and one inverter: both outputs

@@ -889,19 +889,24 @@ def centre(box):
 
 def xor(canvas, x0, y0, height=None, extra=None):
     """The comparator's splitter (cmp) on the left and the direct path's (dd) on the right, mirror images
-    about the transmission gates and the output buffer between them; the direct path's inverters beyond,
+    about the transmission gates and the output buffer between them; the direct path's two stages beyond,
     towards the squarer. The splitters' outputs run on tracks of equal span."""
     devices, net = block_devices("insdbl_xor")
     left = [("cg", "left"), ("ca", "left"), ("cb", "left"), ("ct", "left")]
     centre_ = [("t1", "left"), ("o1", "right"), ("o", "right"), ("t2", "right")]
     right = [("dt", "right"), ("db", "right"), ("da", "right"), ("dg", "right")]
-    line = [(f"l{k}", "right") for k in range(6, 0, -1)]
     prow, nrow = [], []
-    for stage, pad in left + centre_ + right + line:
+    for stage, pad in left + centre_ + right:
         prow.append((f"XM{stage}p", None, pad))
         nrow.append((f"XM{stage}n", f"XM{stage}p", pad))
+
+    # direct path, each stage drawn as the comparator's i2, stage 2 beside the dd splitter
+    for stage in ("l2", "l1"):
+        prow.append((f"XM{stage}c", None, "right"))
+        nrow.append((f"XM{stage}a", f"XM{stage}c", "right"))
+        nrow.append((f"XM{stage}b", None, "right"))
     order = [net(n) for n in ["vdd", "cmp", "ca", "cp", "ct", "cb", "x", "xo", "lo", "db", "dt", "dp", "da", "dd",
-                              "l5", "l4", "l3", "l2", "l1", "dir", "vss"]]
+                              "l1", "dir", "vss"]]
     equal = [(net("ct"), net("cb")), (net("dt"), net("db"))]
     return channel_block(canvas, "xor", devices, nrow, prow, order, x0, y0, height=height, equal=equal,
                          extra=extra)
@@ -1124,15 +1129,18 @@ def origin_for(cell, x_left, y_top):
 
 CHANNEL = 3.6          # from the passives' top edge to the transistor row's vss rail
 GAP = 0.9              # between passives
+CAP_GAP = 1.2          # between two MIM capacitors' bottom plates (capm.2b)
 
 
 def build(cells):
     """The core: the comparator, XOR and squarer in one transistor row over a row of passives, each passive
     under the transistors it serves. From the left: the vb divider over Cb and Rb, Cx, C2 over R2, then RL,
-    Cac and Rf under the pair and the decision inverter, and C1's plates about R1 under the squarer."""
+    Cac and Rf under the pair and the decision inverter, the direct path's Cl2 and Cl1 under the XOR, and C1's
+    plates about R1 under the squarer."""
     canvas = Canvas("insdbl_core")
     cdev, cnet = block_devices("insdbl_comparator")
     idev, _ = block_devices("insdbl_integrator")
+    xdev, _ = block_devices("insdbl_xor")
     g2, ref, vb, d1, d2, cg, co = (cnet(n) for n in ("g2", "ref", "vb", "d1", "d2", "cg", "co"))
     sq_int, tri = idev["XR1"].nets[:2]
     vdd, vss = "vdd", "vss"
@@ -1189,7 +1197,16 @@ def build(cells):
     cac = Passive(canvas, cdev["XCac"], cells, *origin_for(cac_cell, x, y_top))
     x = cac.bbox[2] + GAP
     rf = ResArray(canvas, "rf", cells, *origin_for(rf_cell, x, y_top - 0.3))
-    x = rf.bbox[2] + 1.5
+    x = rf.bbox[2] + GAP
+
+    # Cl2 (dd) and Cl1 (l1) turned, bottom plate's strip down, so that the top plates leave upwards
+    direct = []
+    for name in ("XCl2", "XCl1"):
+        (cx0, cy0), (cx1, cy1) = cells[passive_key(xdev[name])].bounding_box()
+        direct.append(Passive(canvas, xdev[name], cells, x - cy0, y_top + cx0, rotation=270))
+        x = direct[-1].bbox[2] + CAP_GAP
+    cl2, cl1 = direct
+    x = cl1.bbox[2] + 1.5
 
     # C1 plates mirrored about R1
     w_c1 = size_of(c1_cell)[0]
@@ -1235,6 +1252,17 @@ def build(cells):
     vss_rail = (y_row, y_row + RAIL)
     row_a, row_b = snap(y_top + 1.95), snap(y_top + 2.75)
 
+    # l1 and dd
+    # Each top plate reaches its track's near end by one run along a channel row, clear of the XOR's other
+    # tracks: both nodes are slow, and every wire adds to the capacitor each carries.
+    for cap, row in ((cl2, row_b), (cl1, row_a)):
+        net = cap.device.nets[0]
+        x_exit = risers.near(cap.terminals[net][2] - 0.6, -0.45, along(cap.terminals[net], 0.5))
+        landing = plate_exit(canvas, cap, "top", x_exit)
+        a, _, b = track(xor_block, net)
+        x_drop = risers.near(snap(a + 0.3), within=(snap(a + 0.3), snap(b - 0.3)))
+        route(canvas, net, landing, row, x_drop, xor_block)
+
     # vdd down the left edge to Rt
     x_edge = snap(cmp_block.x0 - 1.0)
     rail = cmp_block.rails[vdd]
@@ -1252,6 +1280,11 @@ def build(cells):
         guard_tie(canvas, passive, vss_rail)
     x_tie = risers.near(c2.terminals[vss][0] + 1.0, within=along(c2.terminals[vss], 0.4))
     rail_tie(canvas, x_tie, plate_tab(canvas, c2, "top", x_tie, 0.6)[1], vss_rail, vss)
+    # Cl1's bottom plate joins Cl2's along their strips: above Cl1 the XOR's straps may leave no room for a tie.
+    x_tie = risers.near(cl2.terminals[vss][0] + 1.0, within=along(cl2.terminals[vss], 0.4))
+    rail_tie(canvas, x_tie, plate_tab(canvas, cl2, "top", x_tie, 0.6)[1], vss_rail, vss)
+    a, b = cl2.terminals[vss], cl1.terminals[vss]
+    canvas.box(MET3, a[2] - 0.5, max(a[1], b[1]), b[0] + 0.5, min(a[3], b[3]), vss)
     for cap in (c1a, c1b):
         b = cap.terminals[vss]
         for at in (b[0] + 1.0, b[2] - 1.0):

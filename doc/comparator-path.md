@@ -94,8 +94,61 @@ cells/insdbl_comparator.spice and cells/insdbl_xor.spice and in doc/design-notes
   the 80 ns bench at ss_cold (note 20).
 - Decision stage and i2: units of the symmetric cell of the input stage (scripts/sym_table.py), not the lvt
   mix of item 3.
-- Direct path: six equal standard-Vt inverters with no RC stage; the RC stage of item 5 gave a slow edge
-  (F-4) and the lvt mix did not follow the comparator over the corners (note 18).
+- Direct path: at first six equal standard-Vt inverters with no RC stage, since the RC stage of item 5 gave a
+  slow edge (F-4) and the lvt mix did not follow the comparator over the locked corners (note 18). The
+  inverters followed the supply but not the process and temperature that the comparator follows, and the
+  duty left its row where supply and temperature part from the process (note 41). The direct path is now
+  the one described below.
 - Splitters: their output inverters N 3 / P 7.5, first inverters' pfets 5 um (note 27).
 
 Figures of the built circuit are in README.md and doc/design_review.rst, each with its run.
+
+## The direct path
+
+The duty is set by the difference between the comparator path's delay and the direct path's (item 8), so the
+two must follow each other over process, supply, temperature and the passives, and not only over the three
+locked corners, which move all of these together. The comparator's delay is mostly a slow ramp through
+self-biased lvt-mix stages: the pair's drain, AC-coupled into the decision stage, then i2. How fast those
+stages slew depends on their trip-point current, which follows process and temperature strongly and the
+supply less than a rail-driven inverter does. The direct path is therefore built from the same kind of stage
+running the same way, with a slow output edge into the next stage's trip point.
+
+```
+ sq_dir --[2 units of i2's cell]-- l1 --[2 units, 14 lvt nfet fingers]-- dd --> splitter
+                                   |                                     |
+                                 Cl1 (MIM)                             Cl2 (MIM)
+```
+
+Each stage is two units of the symmetric cell that i2 uses (nfet_01v8_lvt 2.5/0.35 in five fingers,
+nfet_01v8 1/0.15 and pfet_01v8_lvt 7.5/0.35 in five fingers, a unit), driving a cap_mim_m3_1 of 8.9 by
+8.9 um, about 160 fF, which is most of the node's load once the wiring (about 20 fF) and the next gates are
+counted. The capacitor brings the cap corner into the stage's delay, as the integrator's T/16RC term has it.
+The second stage takes the first one's slow ramp, on which its standard-Vt nfet turns on late, so it has 14
+lvt nfet fingers in place of 10 to bring its fall level with its rise. Two units a stage, rather than one
+unit with half the capacitor, halve the variance that each device's current mismatch puts between a stage's
+rise and fall, because the delay of a capacitively loaded stage rests on those currents.
+
+scripts/direct_table.py measures candidate stages at tt and at the twelve crossings of 1.62 and 1.98 V with
+-40 and 85 C (ss with high passives, ff with low), and fits each delay's change per step of process,
+temperature and supply. The comparator path on the extracted core (sq_int's crossing of ref to cmp, paths
+bench) changes per picosecond of its delay by 0.185 for process, 0.061 for temperature and -0.110 for
+supply, and the six inverters by 0.139, 0.025 and -0.155.
+
+| stage (two in series) | process, per ps | temperature, per ps | supply, per ps |
+|---|---|---|---|
+| standard-Vt inverter, fan-out of one | 0.155 | 0.000 | -0.197 |
+| i2's cell, fan-out of one | 0.131 | 0.087 | -0.138 |
+| i2's cell into 20 fF of MIM | 0.186 | 0.084 | -0.135 |
+| i2's cell into 80 fF of MIM | 0.225 | 0.080 | -0.129 |
+
+The direct path that would have held the comparator minus direct delay at its mean at every crossing (the
+six inverters' delay plus that difference's excess, from the same paths runs) changes by 0.221, 0.087 and
+-0.126 per picosecond of its mean, and the capacitively loaded lvt-mix stage comes closest to that. These
+fits are a guide to the kind of stage, not a proof: they lump the passives with the devices, since ss and ff
+carry high and low passives here, and a linear fit says nothing of how the two paths curve between its
+points. The duty is judged at every crossing on the extracted core (doc/crossings.md). The capacitor's size
+sets the mean duty; the cell's sizes set how well the two edges of each stage agree.
+
+The two capacitors cost about 0.35 mW each at 0.66 GHz (C VDD^2 f), and with the stages' crowbar current on their slow edges the macro draws 1.0 mW more at tt and 0.66 GHz than with six inverters (doubler bench). Their
+edges are slow, so each receiving stage's trip-point and current mismatch counts for more than behind a fast
+inverter; the mismatch row's 30 draws measure it.

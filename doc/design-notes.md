@@ -526,3 +526,34 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   benches 10% slower in the second run (5.6 and 6.2 core-minutes).
 - Open: the cost reads 0.67 and 0.72 of 9967f5c's in the two pairs, under the 0.75 ceiling by less than the
   machine's own spread, and over the 0.65 aimed at (signoff/pending, ci_time).
+
+## 41. The duty left its row where supply and temperature part from the process (R-17)
+- Seen: doubler bench on the extracted core (signoff/insdbl_duty_crossings.toml on the circuit of 61aec8c):
+  40.6 to 42.2% with ff devices and low passives at 1.62 V and -40 C, 56.2 to 59.6% with ss devices and high
+  passives at 1.98 V and 85 C. Over the twelve crossings of 1.62 / 1.98 V with -40 / 85 C (benches/
+  crossings.toml, doc/crossings.md) the duty ran 40.6 to 59.6%.
+- Cause: the paths bench on the extracted core (0.3 Vpp, 0.54 GHz, a copy with the extracted core's node
+  names), fitted over the twelve crossings: the comparator path's delay (379.5 ps mean, sq_int's crossing of
+  ref to cmp) changes by 70.2 ps a step of process, 23.0 a step of temperature and -41.7 a step of supply;
+  the six standard-Vt inverters' (310.0 ps) by 43.1, 7.6 and -48.0. Their difference moved by 25.3, 19.3 and
+  9.2 ps a step, 108 ps between the two crossings above. The locked corners move process, supply and
+  temperature together, so there the terms cancelled.
+- Fix: the direct path as two stages of two i2 units, each into a MIM capacitor of 8.9 by 8.9 um
+  (doc/comparator-path.md, "The direct path"). scripts/direct_table.py fits candidate stages' terms; an lvt-mix
+  stage whose load is mostly MIM changes by 0.225, 0.080 and -0.129 a picosecond against the 0.221, 0.087
+  and -0.126 that the direct path needed. Duty 46.8 to 53.3% over the twelve crossings and four input
+  extremes.
+- Attempts on the way, each on the extracted core:
+  1. One unit a stage, 6.2 um capacitors, the stages pasted into the extracted netlist in place of the
+     inverters: duty 48.1 to 54.7%, but dd's duty came 22 ps off sq_dir's (the second stage's fall 20 ps
+     after its rise, its standard-Vt nfet late on a slow input), so e_r reached 30 to 37 ps at tt and
+     input-frequency suppression 16.3 dB.
+  2. Seven lvt nfet fingers in the second stage: dd within 4 ps of sq_dir at tt, ss_cold, ff_hot and ss with
+     high passives at 1.98 V and -40 C. Drawn, each node carried about 20 fF of wiring and 5.5 fF on its top
+     plate beyond the capacitor, and 6.6 um read 38.3 to 48.7%; 5.8 um read 47.1 to 53.4%, with the
+     mismatch row at 21.6 dB but its least draw at 24.3 dB (|e_r| spread 5.8 ps against 2.9).
+  3. Two units a stage with 8.9 um capacitors (kept): the mismatch row 21.2 dB, least draw 26.1 dB.
+- Also: Cl1's bottom plate joins Cl2's along their strips, since the XOR's straps leave no room for its own
+  tie at some sizes. The core is 10051 um2 (9421 before), and the macro draws 0.8 to 1.0 mW more at tt, most
+  of it the two capacitors' C VDD^2 f. The squarer's direct-path driver now sees the two-unit stage's gates,
+  and sq_dir comes 16 to 23 ps after sq_int (squarer bench, schematic), a delay common to both edges.
