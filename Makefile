@@ -87,6 +87,7 @@ tables: setup
 	python3 scripts/gmid_table.py
 	python3 scripts/inv_table.py
 	python3 scripts/centred_table.py
+	python3 scripts/direct_table.py
 
 clean:
 	rm -rf build

@@ -2,6 +2,8 @@ insdbl doubler: the macro from a 50 ohm sine into a 50 fF load inverter, test lo
 * Prints ratio, duty_pct, fin_suppression_db, h4_suppression_db, e_r_ps, e_f_ps and the settling
 * figures (the harmonic extractor, the bench's post script, over two windows) and supply_mw (here).
 .param vin_pp=0.6 fin=6e8
+* Run length; a configuration whose rows need no settling figures may set it shorter per corner.
+.param tstop=140n
 .include ../cells/insdbl_top.spice
 
 * Supply; the load inverter has its own supply so that only the macro's
@@ -41,8 +43,9 @@ cco8 clk_out8 0 2f
 * Step ceiling 10 ps: the edges are placed by the truncation-error control, not by the ceiling.
 * Against 4 ps it moves duty by up to 0.15 pp and fin suppression by up to 0.34 dB, in half to two
 * thirds of the time (design notes 31).
-.tran 1p 140n 0 10p
+.tran 1p {tstop} 0 10p
 .csparam fin_c={fin}
+.csparam tstop_c={tstop}
 .save v(lo_out) i(vdd) v(vdd)
 .control
 set wr_singlescale
@@ -51,9 +54,9 @@ run
 * Supply power over the whole input periods that fit in the last 40 ns (21 at
 * 0.54 GHz, 26 at 0.66 GHz), every current from vdd, the 20 uA reference
 * included.
-let t_from = 140e-9 - floor(40e-9*fin_c)/fin_c
-meas tran iavg avg i(vdd) from=$&t_from to=140n
-meas tran vavg avg v(vdd) from=$&t_from to=140n
+let t_from = tstop_c - floor(40e-9*fin_c)/fin_c
+meas tran iavg avg i(vdd) from=$&t_from to=$&tstop_c
+meas tran vavg avg v(vdd) from=$&t_from to=$&tstop_c
 let supply_mw = -1000*iavg*vavg
 echo "supply_mw = $&supply_mw"
 wrdata lo_out.txt v(lo_out)

@@ -22,7 +22,10 @@ suppression, and the mismatch row, whose 30 draws now fall on other devices, rea
 that must agree (design notes 33), and a 48-transistor prescaler (design notes 34); rows R-8 to R-12 name it
 as "CI of f4a99e1". Rows R-13 to R-16 are faults that the runs of the fourth landing (the model, the
 self-test logic's bench and flow) showed in that work; they name the clean-clone CI of commit 0e9182a as "CI
-of 0e9182a".
+of 0e9182a". R-17 is the duty fault at the crossings of supply and temperature, and R-18 to R-22 come from a
+fresh review of the direct path that replaced the six inverters (doc/comparator-path.md, "The direct path"),
+given only the specification and that plan, and from the fault check that followed; they name the clean-clone
+CI of commit 3c98b2a as "CI of 3c98b2a".
 
 Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
 
@@ -224,15 +227,16 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - The harmonic extractor prints e_r_ps and e_f_ps in every doubler and core run, with known-answer tests
        (either edge, both orders, the law against the spectrum). The design fix is the alternate-edge work,
        still open.
-     - Doubler at ss_cold, 0.3 Vpp, 0.66 GHz: e_r 22.7, e_f 22.5 ps, fin suppression 23.2 dB (CI of f4a99e1,
-       extracted; open, signoff/pending); tests/test_harmonics.py.
+     - Doubler at ss_cold, 0.3 Vpp, 0.66 GHz: e_r 19.6, e_f 20.9 ps, fin suppression 24.2 dB with the
+       direct path of R-17 (CI of 3c98b2a, extracted; open, signoff/pending); tests/test_harmonics.py.
    * - R-10
      - Mismatch: the comparator path carries most of the spread (\|e_f\| mean 10.0, spread 5.9 ps).
      - blocks
      - Open until the alternate-edge work: a mismatch budget by device group, sigma of e_r and e_f at most
        2.5 ps each.
-     - Row fin_suppression_mismatch 18.8 dB (mean 31.9, sigma 4.4; \|e_f\| 12.6 ps with a spread of 4.9, \|e_r\|
-       3.9 with 2.9; CI of f4a99e1, extracted, settled runs; open, signoff/pending).
+     - Row fin_suppression_mismatch 21.2 dB, met, with the direct path of R-17 (mean 30.3, sigma 3.0, least
+       26.1; \|e_f\| 12.5 ps with a spread of 4.5, \|e_r\| 8.1 with 5.1; CI of 3c98b2a, extracted, settled
+       runs). The sigmas of e_r and e_f are still over 2.5 ps.
    * - R-11
      - The dead-input runs were duplicates: scenario 1 reads the same at 0.3 and 1.2 Vpp.
      - minor
@@ -282,3 +286,46 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
        model bench's block runs and whole doublers run 60 ns for its duty row; design notes 38 and 40.
      - CI of 0e9182a against that of 9967f5c, one after the other on one machine: 48.0 against 66.5
        core-minutes (0.72), 512 s against 580 s (signoff/pending, ci_time).
+   * - R-17
+     - Duty 40.6 to 59.6% at supply-temperature crossings (extracted): inverters missed the comparator's
+       process and temperature terms.
+     - blocks
+     - Direct path of lvt-mix stages into MIM (design notes 41).
+     - Row duty, crossings: 47.8 to 51.2% (CI of 3c98b2a).
+   * - R-18
+     - The fits behind the direct path lump the capacitor's corner with the devices': with the passives against
+       the process (ss with low, ff with high RC) its MIM moves the direct path about 2.3 times as much as the
+       integrator's T/16RC term needs, some 3 points of duty.
+     - risks
+     - None in the circuit; the duty is measured at those crossings rather than taken from the fits.
+     - ss_rc_low 46.8 to 49.7%, ff_rc_high 51.7 to 54.4% (doubler bench, extracted, outside CI;
+       doc/crossings.md).
+   * - R-19
+     - Three fitted terms a stage cannot show that the two paths agree between the fit's points: the reviewer's
+       own stage left 25 to 29 ps of residual at the combined corners.
+     - risks
+     - doc/comparator-path.md gives the fits as a guide to the kind of stage; the duty is judged at every
+       crossing on the extracted core.
+     - Twelve crossings, four input extremes: 46.8 to 53.3% (doubler bench, extracted, outside CI;
+       doc/crossings.md).
+   * - R-20
+     - The direct path's slow edges reach the splitter and XOR, and sq_dir's edge into the first stage's 50 fF
+       of gate moves its two edges apart, so e_r follows the amplitude and the corner.
+     - risks
+     - None yet: the alternate-edge work (signoff/pending, fin_suppression).
+     - e_r at every crossing (doc/crossings.md); row fin_suppression_mismatch 21.2 dB, least draw 26.1 dB
+       (CI of 3c98b2a).
+   * - R-21
+     - The model must carry the direct path's delay, which now moves from about 150 to 410 ps over the corners
+       on purpose.
+     - minor
+     - The model's block runs measure the direct path's up and down delays at each corner (model/blocks.py).
+     - Row model_duty 0.16 to 0.82 pp (CI of 3c98b2a, model against extracted).
+   * - R-22
+     - The planted direct_driver_width_slip slows sq_dir into the two-unit first stage so far that the block
+       run at ss_cold stops doubling; its row gives no value there, and the fault check counts that as an
+       error, not a catch.
+     - risks
+     - None: the slip stays as planted and is listed (signoff/pending); at tt and ff_hot its row reads 38.5
+       and 40.7% against 44 to 56%.
+     - Fault check (CI of 3c98b2a).

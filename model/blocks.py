@@ -13,7 +13,7 @@ parameters:
     tau2_ns           effective time constant of that lag, lag = T^2 / (32 tau2)
     cmp_up_ps         g2 rising through ref to the edge of cmp that follows (the comparator, up to its output)
     cmp_down_ps       g2 falling through ref to the next edge of cmp
-    dir_up_ps         sq_int rising to the next edge of dd (the squarer's direct-path driver and six inverters)
+    dir_up_ps         sq_int rising to the next edge of dd (the squarer's direct-path driver and the direct path)
     dir_down_ps       sq_int falling to the next edge of dd
     xor_dir_up_ps     that dd edge (after sq_int rising) to the next edge of lo_out (the dd splitter, the XOR and
                       the output buffer)

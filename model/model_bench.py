@@ -133,11 +133,11 @@ def doubler_run(env, folder, vin_pp, fin):
         text = stream.read()
     with open(os.path.join(ROOT, "cells", "insdbl_top.spice")) as stream:
         top = "".join(line for line in stream if not line.lower().startswith(".include"))
-    if ".include ../cells/insdbl_top.spice" not in text or ".tran 1p 140n" not in text:
+    if ".include ../cells/insdbl_top.spice" not in text or ".param tstop=140n" not in text:
         raise BenchError("benches/doubler.sp no longer has the lines this bench replaces")
     text = text.replace(".include ../cells/insdbl_top.spice\n", includes(env) + top)
     text = text.replace(".param vin_pp=0.6 fin=6e8", f".param vin_pp={vin_pp:g} fin={fin:g}")
-    text = text.replace("140n", DOUBLER_STOP).replace("140e-9", DOUBLER_STOP.replace("n", "e-9"))
+    text = text.replace(".param tstop=140n", f".param tstop={DOUBLER_STOP}")
     ngspice(folder, text, "doubler")
     try:
         t, v = harmonics.read_wrdata(os.path.join(folder, "lo_out.txt"))

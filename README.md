@@ -5,7 +5,9 @@ insdbl is an analog hard macro for the synthesizer of a sub-GHz/L-band transceiv
 the mixer's LO buffer (50 fF), on SKY130 at 1.62 to 1.98 V and -40 to 85 C. It uses the time-delay
 technique: the squared input drives a passive RC integrator, a comparator fires where the triangle
 crosses its own mean (a quarter period later), and a transmission-gate XOR of the comparator with a
-direct path of equal-kind inverters gives two pulses per input period. Its key figure is the output duty
+matched-delay direct path gives two pulses per input period. The direct path is built from the comparator's
+own kind of stage, lvt-mix cells slewing into capacitors, so that the two paths' delays follow process,
+supply, temperature and the passives together. Its key figure is the output duty
 cycle, which sets the fourth-harmonic spur. A self-test for a production tester (slow pins, 20 MHz tester
 clock) checks that the macro doubles.
 
@@ -13,7 +15,7 @@ clock) checks that the macro doubles.
           Cc                            insdbl_core (drawn)
  rf_in --||--> inbuf --> squarer --+-- sq_int --R1--+-- tri --Cx--> g2 --+--------------------> lvt pair --> d2 --Cac--> decision --> i2 -- cmp --> splitter --+
  (50 ohm)      (self-    |         |               C1     (onto 0.65 VDD)  +-- R2 C2 --> ref --> (pfet mirror, RL, tail from ibias)     stage (self-biased)            |
-               biased)   |         +-- sq_dir --> six standard-Vt inverters -- dd --> splitter -----------------------------------------------------------> TG XOR --> lo_out
+               biased)   |         +-- sq_dir --> two lvt-mix stages into MIM -- dd --> splitter ---------------------------------------------------------> TG XOR --> lo_out
                          +-- Schmitt --> sq_tap                                                                                                                  (50 fF)
  ibias (20 uA) --> comparator tail
  test_en --+--> div8 (en) <-- sq_tap --> clk_in8 --+
@@ -25,7 +27,7 @@ clock) checks that the macro doubles.
 
 Figures from `signoff run` (`make test`) on the whole macro with the drawn core extracted (wiring
 capacitance, each transistor's parallel fingers as one device with m copies; the input stage and the
-prescalers schematic), from the clean-clone CI of commit 0e9182a, 2026-12-25. Each row holds over 0.3 to
+prescalers schematic), from the clean-clone CI of commit 3c98b2a, 2026-12-25. Each row holds over 0.3 to
 1.2 Vpp and 0.54 to 0.66 GHz; a range is over those four input extremes. The model's rows compare the
 real-number model, with its parameters from block runs of the extracted core at the same corner, with the
 transistors; the logic's rows are the self-test's RTL and its routed netlist. doc/datasheet.md gives the
@@ -34,24 +36,25 @@ same figures for the integrator, with the tester procedure.
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | output rising edges per input period | 1.99 to 2.01 | 2 | 2 | 2 |
-| output duty cycle | 44 to 56% | 49.7 to 52.4% | 47.5 to 49.1% | 48.2 to 51.3% |
-| input-frequency suppression | >= 25 dB | 30.2 to 33.6 dB | 23.2 to 29.2 dB (misses at 0.3 Vpp, 0.66 GHz) | 33.5 to 49.0 dB |
-| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 18.8 dB (misses; mean 31.9, least 27.2) | | |
-| supply power, 0.6 GHz, test idle | <= 9 mW | 5.2 to 5.6 mW | | |
+| output duty cycle | 44 to 56% | 49.6 to 52.4% | 48.2 to 50.3% | 49.7 to 53.1% |
+| output duty cycle where supply and temperature part from the process: ff, low passives, 1.62 V, -40 C; ss, high passives, 1.98 V, 85 C (signoff/insdbl_duty_crossings.toml) | 44 to 56% | 47.8 to 51.0% (ff); 49.3 to 51.2% (ss) | | |
+| input-frequency suppression | >= 25 dB | 30.3 to 33.9 dB | 24.2 to 27.9 dB (misses at 0.3 Vpp, 0.66 GHz) | 28.8 to 36.5 dB |
+| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.2 dB (mean 30.3, least 26.1) | | |
+| supply power, 0.6 GHz, test idle | <= 9 mW | 6.1 to 6.5 mW | | |
 | self-test verdicts wrong (working, dead input, output stuck low or high) | 0 | 0 | 0 | 0 |
 | self-test done, tester cycles | <= 8 | 4 (8 with a dead input) | 4 (8) | 4 (8) |
 | dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 |
-| dead input: output-prescaler edges (project row) | 0 | 25 to 37 (misses) | 7 to 12 (misses) | 21 to 39 (misses) |
-| settling: change of e_r, e_f between two windows (project rows) | <= 1 ps | 0.10, 0.35 ps | 0.82, 0.42 ps | 0.26, 0.12 ps |
-| settling: change of duty between two windows (project row) | <= 0.2 pp | 0.001 pp | 0.010 pp | 0.005 pp |
+| dead input: output-prescaler edges (project row) | 0 | 21 to 35 (misses) | 5 to 8 (misses) | 15 to 37 (misses) |
+| settling: change of e_r, e_f between two windows (project rows) | <= 1 ps | 0.10, 0.32 ps | 0.85, 0.39 ps | 0.21, 0.10 ps |
+| settling: change of duty between two windows (project row) | <= 0.2 pp | 0.002 pp | 0.007 pp | 0.002 pp |
 | start-up, worst self-biased stage to 10 mV | <= 1000 ns | 141 to 211 ns | 167 to 256 ns | 116 to 167 ns |
 | loop phase margin, worst stage | >= 60 deg | 83.2 deg | 71.9 deg | 89.4 deg |
-| additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.24 ps (misses) | 1.02 ps (misses) |
-| fourth harmonic below the doubled tone | (no row) | 23.6 to 36.0 dB | 21.4 to 26.9 dB | 24.8 to 29.6 dB |
-| alternate-edge errors \|e_r\|, \|e_f\| | (no row) | 2.0 to 9.1, 10.9 to 12.5 ps | 10.4 to 22.7, 15.2 to 22.5 ps | 1.8 to 10.8, 0.3 to 1.7 ps |
-| model duty against the whole doubler's (model) | <= 2 pp | 0.18 to 0.69 pp | 0.36 to 0.75 pp | 0.23 to 0.80 pp |
-| model duty, block run at 0.3 Vpp, 0.54 GHz (project row, model) | 44 to 56% | 50.3% | 48.1% | 48.9% |
-| fourth harmonic, worst of 200 model draws (stretch, model) | >= 20 dB | 18.9 dB (misses) | | |
+| additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.23 ps (misses) | 1.02 ps (misses) |
+| fourth harmonic below the doubled tone | (no row) | 23.5 to 36.4 dB | 23.9 to 30.5 dB | 21.0 to 38.0 dB |
+| alternate-edge errors \|e_r\|, \|e_f\| | (no row) | 3.2 to 7.9, 11.0 to 12.7 ps | 8.5 to 19.6, 14.4 to 21.0 ps | 8.5 to 18.1, 0.3 to 1.7 ps |
+| model duty against the whole doubler's (model) | <= 2 pp | 0.16 to 0.71 pp | 0.17 to 0.62 pp | 0.25 to 0.82 pp |
+| model duty, block run at 0.3 Vpp, 0.54 GHz (project row, model) | 44 to 56% | 50.3% | 48.9% | 50.5% |
+| fourth harmonic, worst of 200 model draws (stretch, model) | >= 20 dB | 19.0 dB (misses) | | |
 | self-test logic: failed checks of its bench around the model | 0 | 0 | | |
 | self-test logic: unknown outputs after the reset test (Icarus) | 0 | 0 | | |
 | self-test logic: detailed-route violations (OpenROAD, sky130_fd_sc_hd) | 0 | 0 | | |
@@ -80,7 +83,7 @@ doc/comparator-path.md the plan of the comparator path and direct path with what
 
 layout/insdbl_core.py draws the squarer, integrator, comparator and XOR with gdstk (its resistors and MIM
 capacitors from Magic's kit procedures) into build/gds/insdbl_core.gds; `make layout` runs it. The input
-stage and the two prescalers stay schematic. The core's area is 9421 um2, 0.0094 mm2 (sign-off
+stage and the two prescalers stay schematic. The core's area is 10051 um2, 0.0101 mm2 (sign-off
 figure insdbl_core.area_um2); the core of the 0.18 um doubler in "An L-Band CMOS Frequency Doubler using a
 Time-Delay Technique" (section II) took about 0.015 mm2.
 
@@ -117,12 +120,16 @@ signoff/insdbl.toml (the whole macro, with the drawn core's extracted netlist in
 Magic's extraction with parallel fingers merged by `make extracted`) and on signoff/insdbl_core.toml (the
 drawn core: Magic and KLayout DRC, netgen LVS, the extracted core's duty row on the same merged netlist).
 Each simulates its benches at tt, ss_cold and ff_hot (and 30 fixed-seed mismatch samples for the mismatch
-row) and holds each figure to the locked rows in signoff/*.limits.toml. The model's, the logic's and the
+row) and holds each figure to the locked rows in signoff/*.limits.toml. signoff/insdbl_duty_crossings.toml
+holds the specification's duty row at two crossings where supply and temperature part from the process (fast
+devices at 1.62 V and -40 C, slow ones at 1.98 V and 85 C), on the same doubler bench. The model's, the logic's and the
 flow's benches are command benches in signoff/insdbl.toml. Four planted faults, each a patch in
 tests/faults/ applied to a copy, must each break a passing row: a decimal slip in the input stage's coupling
 capacitor (the start-up row), the squarer's direct-path driver a decimal place too narrow (the model's own
 duty, through the block runs of the copy's redrawn core), the pass window's lower bound off by one (the
-logic bench) and the load mirror's gate strapped to the wrong drain in the layout (LVS). Only the last line
+logic bench) and the load mirror's gate strapped to the wrong drain in the layout (LVS). The second reads 38.5
+and 40.7% at tt and ff_hot, but at ss_cold it stops the copy's doubling in the block run, which then gives no
+value, so the fault check does not count it caught; it stands in signoff/pending. Only the last line
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 
 CI prints the simulation time by bench (scripts/ci_times.py; the flow's place and route on its own line,

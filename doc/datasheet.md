@@ -4,7 +4,8 @@ insdbl doubles a 0.54 to 0.66 GHz LO sine into a 1.08 to 1.32 GHz rail-to-rail s
 of a sub-GHz/L-band transceiver. It is a hard macro on SKY130 at 1.8 V. The input is AC-coupled inside the
 macro and squared, an RC integrator turns the square into a triangle, and a comparator fires where the
 triangle crosses its own mean, a quarter period after each edge. A transmission-gate XOR of the comparator
-with a direct path of matched inverters gives two output pulses per input period. The output duty cycle sets
+with a matched-delay direct path (two lvt-mix stages, each slewing into a MIM capacitor) gives two output
+pulses per input period. The output duty cycle sets
 the fourth-harmonic spur, and the spacing of alternate pulses sets the input-frequency spur.
 
 A self-test for a production tester is built in. It needs only slow digital pins and a 20 MHz tester clock,
@@ -46,23 +47,24 @@ the schematic), **model** (the real-number SystemVerilog model with its paramete
 extracted core) or **logic** (the self-test's RTL, or its routed netlist). A range is over the input extremes
 (0.3 and 1.2 Vpp at 0.54 and 0.66 GHz) unless the row names one condition.
 
-Transistor figures come from `signoff run` in the clean-clone CI of commit 0e9182a; the model's records
-from `make records` at commit ec2d3cc.
+Transistor figures come from `signoff run` in the clean-clone CI of commit 3c98b2a; the model's records
+from `make records` at commit RECORDS.
 
 | figure | condition | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|---|
 | output rising edges per input period | | 1.99 to 2.01 | 2 | 2 | 2 | extracted |
-| output duty cycle | mean over output periods, untrimmed | 44 to 56% | 49.7 to 52.4% | 47.5 to 49.1% | 48.2 to 51.3% | extracted |
-| input-frequency suppression | | >= 25 dB | 30.2 to 33.6 dB | 23.2 to 29.2 dB (misses at 0.3 Vpp, 0.66 GHz) | 33.5 to 49.0 dB | extracted |
-| input-frequency suppression, mean - 3 sigma | 30 mismatch draws, 0.3 Vpp, 0.66 GHz | >= 20 dB | 18.8 dB (misses; mean 31.9, least 27.2) | | | extracted |
-| fourth input harmonic below the doubled tone | | | 23.6 to 36.0 dB | 21.4 to 26.9 dB | 24.8 to 29.6 dB | extracted |
-| fourth input harmonic, worst of 200 draws | tt, the four input extremes | >= 20 dB (stretch) | 18.9 dB (misses) | | | model |
-| alternate-edge errors \|e_r\|, \|e_f\| | | | 2.0 to 9.1, 10.9 to 12.5 ps | 10.4 to 22.7, 15.2 to 22.5 ps | 1.8 to 10.8, 0.3 to 1.7 ps | extracted |
-| duty over 0.54 to 0.66 GHz in 5 MHz steps | 0.3 and 1.2 Vpp | 44 to 56% | 50.3 to 52.5% | 48.1 to 49.6% | 48.9 to 51.4% | model |
-| input-frequency suppression over 0.54 to 0.66 GHz | 0.3 and 1.2 Vpp | >= 25 dB | 30.0 to 34.1 dB | 25.0 to 27.7 dB | 33.7 to 48.1 dB | model |
-| model duty against the whole doubler's | the four input extremes | <= 2 pp | 0.18 to 0.69 pp | 0.36 to 0.75 pp | 0.23 to 0.80 pp | model against extracted |
-| supply power | 0.6 GHz in, test logic idle | <= 9 mW | 5.2 to 5.6 mW | | | extracted |
-| additive jitter, rms | 0.3 Vpp, 0.54 GHz, a .noise estimate | <= 1 ps (stretch) | 1.15 ps (misses) | 1.24 ps (misses) | 1.02 ps (misses) | extracted |
+| output duty cycle | mean over output periods, untrimmed | 44 to 56% | 49.6 to 52.4% | 48.2 to 50.3% | 49.7 to 53.1% | extracted |
+| output duty cycle where supply and temperature part from the process | ff, low passives, 1.62 V, -40 C; ss, high passives, 1.98 V, 85 C | 44 to 56% | 47.8 to 51.0% (ff); 49.3 to 51.2% (ss) | | | extracted |
+| input-frequency suppression | | >= 25 dB | 30.3 to 33.9 dB | 24.2 to 27.9 dB (misses at 0.3 Vpp, 0.66 GHz) | 28.8 to 36.5 dB | extracted |
+| input-frequency suppression, mean - 3 sigma | 30 mismatch draws, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.2 dB (mean 30.3, least 26.1) | | | extracted |
+| fourth input harmonic below the doubled tone | | | 23.5 to 36.4 dB | 23.9 to 30.5 dB | 21.0 to 38.0 dB | extracted |
+| fourth input harmonic, worst of 200 draws | tt, the four input extremes | >= 20 dB (stretch) | 19.0 dB (misses) | | | model |
+| alternate-edge errors \|e_r\|, \|e_f\| | | | 3.2 to 7.9, 11.0 to 12.7 ps | 8.5 to 19.6, 14.4 to 21.0 ps | 8.5 to 18.1, 0.3 to 1.7 ps | extracted |
+| duty over 0.54 to 0.66 GHz in 5 MHz steps | 0.3 and 1.2 Vpp | 44 to 56% | 50.3 to 52.6% | 48.9 to 50.5% | 50.5 to 53.4% | model |
+| input-frequency suppression over 0.54 to 0.66 GHz | 0.3 and 1.2 Vpp | >= 25 dB | 31.8 to 33.8 dB | 24.1 to 28.8 dB (misses at 1.2 Vpp from 0.605 GHz) | 28.9 to 36.5 dB | model |
+| model duty against the whole doubler's | the four input extremes | <= 2 pp | 0.16 to 0.71 pp | 0.17 to 0.62 pp | 0.25 to 0.82 pp | model against extracted |
+| supply power | 0.6 GHz in, test logic idle | <= 9 mW | 6.1 to 6.5 mW | | | extracted |
+| additive jitter, rms | 0.3 Vpp, 0.54 GHz, a .noise estimate | <= 1 ps (stretch) | 1.15 ps (misses) | 1.23 ps (misses) | 1.02 ps (misses) | extracted |
 | start-up, supply at 90% to every bias within 10 mV | sine on | <= 1000 ns | 141 to 211 ns | 167 to 256 ns | 116 to 167 ns | schematic |
 | phase margin, worst self-biased stage | | >= 60 deg | 83.2 deg | 71.9 deg | 89.4 deg | extracted |
 | self-test verdict | working, dead input, output stuck low, stuck high | right | right | right | right | extracted with logic |
@@ -72,8 +74,10 @@ from `make records` at commit ec2d3cc.
 | route violations, worst slack at slow / fast | sky130_fd_sc_hd, 5% derate | 0, >= 0 ns | 0, 0.437 / 0.159 ns | | | logic |
 
 The input-frequency suppression misses its 25 dB at ss_cold with the smallest input at the highest
-frequency, and the mismatch row misses its 20 dB. Both come from the spacing of alternate output pulses, and
-both stand open in the project (signoff/pending).
+frequency. It also misses, by up to 2.2 dB, at 1.62 V with tt devices at -40 and 85 C, with ff devices at -40
+and 85 C and with ss devices at 85 C, and at 1.98 V with ss devices at -40 C and 1.2 Vpp (doc/crossings.md,
+extracted, outside CI). Each miss comes from the spacing of alternate output pulses, and the row stands open in
+the project (signoff/pending).
 
 ## Curves
 
@@ -90,18 +94,18 @@ follows the duty, and the odd harmonics follow the spacing of alternate pulses:
 
 ![Model output spectrum](model_spectrum.png)
 
-The drawn core (squarer, integrator, comparator and XOR), 9421 um2 (sign-off figure insdbl_core.area_um2,
-CI of 0e9182a; picture by layout/plot.py):
+The drawn core (squarer, integrator, comparator and XOR), 10051 um2 (sign-off figure insdbl_core.area_um2,
+CI of 3c98b2a; picture by layout/plot.py):
 
 ![The drawn core](insdbl_core_layout.png)
 
-The model's duty agrees with the transistors' within 0.8 pp at every corner (row model_duty, CI of
-0e9182a, model against extracted). Its input-frequency suppression leaves out the pair's loading of the
+The model's duty agrees with the transistors' within 0.9 pp at every corner (row model_duty, 0.82 pp at
+worst, CI of 3c98b2a, model against extracted). Its input-frequency suppression leaves out the pair's loading of the
 triangle's ramps, so it reads up to a few dB above the transistors at ss_cold (doc/model-records.md).
 
 ## Supply current
 
-With a live LO and the test logic idle the macro draws 2.9 to 3.1 mA at tt (5.2 to 5.6 mW at 1.8 V, row
+With a live LO and the test logic idle the macro draws 3.4 to 3.6 mA at tt (6.1 to 6.5 mW at 1.8 V, row
 power). With no LO at rf_in every self-biased stage rests near its trip point, and the stages after it
 conduct from rail to rail, so the current stays of the same order. With test_en low:
 
@@ -109,11 +113,11 @@ conduct from rail to rail, so the current stays of the same order. With test_en 
 |---|---|---|---|
 | tt | 1.8 V | 2.48 mA | 4.47 mW |
 | ss_cold | 1.62 V | 1.48 mA | 2.40 mW |
-| ff_hot | 1.98 V | 4.72 mA | 9.34 mW |
+| ff_hot | 1.98 V | 4.72 mA | 9.35 mW |
 
 These come from the doubler bench with the sine's amplitude at zero (`signoff sim signoff/insdbl.toml doubler
---corner C --at vin_pp=0,fin=6e8`, extracted, the cells of commit 214101f, unchanged
-since), averaged over the run's last 40 ns. The 20 uA into ibias is included. During a self-test with a dead
+--corner C --samples 0 --at vin_pp=0 --at fin=6e8`, extracted, the cells of commit 3c98b2a), averaged over
+the run's last 40 ns; the harmonic extractor finds no edges there and fails, as it must. The 20 uA into ibias is included. During a self-test with a dead
 input the output prescaler can toggle on the squared leak, and its current is not in this table.
 
 ## Self-test procedure
@@ -124,7 +128,7 @@ to 9. The margin of one each way covers the phase of the two prescaled clocks at
 
 1. Power the macro, give ibias its 20 uA and drive the LO at rf_in, with test_en low. Wait at least 1 us, so
    that every self-biased stage has settled (the slowest took 256 ns at ss_cold: row startup, schematic, CI
-   of 0e9182a).
+   of 3c98b2a).
 2. Run tck at 20 MHz. test_en may rise at any phase against tck.
 3. Raise test_en and keep it high.
 4. Read done, fail and count[3:0] on the 9th tck rising edge after test_en rose, or later (450 ns at 20
@@ -139,7 +143,7 @@ to 9. The margin of one each way covers the phase of the two prescaled clocks at
 | output at the input frequency | 1 | 1 | 4 | the 3rd or 4th tck edge |
 | output at 1.5 or 2.5 times the input frequency | 1 | 1 | 6 or 10 | the 3rd or 4th tck edge |
 
-The counts and tck edges in this table come from the logic bench around the model (logic, CI of 0e9182a).
+The counts and tck edges in this table come from the logic bench around the model (logic, CI of 3c98b2a).
 
 The timeout latches done with fail on the 8th tck rising edge after test_en, unless the window's done came
 first. If test_en rises within the first synchroniser flop's recovery and removal window around a tck edge,
@@ -147,7 +151,7 @@ the timeout's done comes on the 8th or 9th edge, which is why step 4 reads on th
 output may still toggle (the core squares the LO pin's leak and noise), but the input prescaler stays still,
 so the window never opens and the verdict stays a fail with count 0.
 
-In the whole macro with the logic in ngspice's d_cosim (the selftest bench, extracted, CI of 0e9182a), done
+In the whole macro with the logic in ngspice's d_cosim (the selftest bench, extracted, CI of 3c98b2a), done
 rose on the 4th tck edge after test_en for a working macro and for an output stuck low or high, and on the
 8th with a dead input, with every verdict right at every corner. The logic's own bench around the model
 adds the counts 4, 6, 7, 9 and 10, test_en dropped and raised again, and 48 phases of test_en against the
