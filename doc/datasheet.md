@@ -48,7 +48,7 @@ extracted core) or **logic** (the self-test's RTL, or its routed netlist). A ran
 (0.3 and 1.2 Vpp at 0.54 and 0.66 GHz) unless the row names one condition.
 
 Transistor figures come from `signoff run` in the clean-clone CI of commit 3c98b2a; the model's records
-from `make records` at commit RECORDS.
+from `make records` at commit ed558ec.
 
 | figure | condition | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|---|
