@@ -38,7 +38,7 @@ same figures for the integrator, with the tester procedure.
 | output rising edges per input period | 1.99 to 2.01 | 2 | 2 | 2 |
 | output duty cycle | 44 to 56% | 49.6 to 52.4% | 48.2 to 50.3% | 49.7 to 53.1% |
 | output duty cycle where supply and temperature part from the process: ff, low passives, 1.62 V, -40 C; ss, high passives, 1.98 V, 85 C (signoff/insdbl_duty_crossings.toml) | 44 to 56% | 47.8 to 51.0% (ff); 49.3 to 51.2% (ss) | | |
-| input-frequency suppression | >= 25 dB | 30.3 to 33.9 dB | 24.2 to 27.9 dB (misses at 0.3 Vpp, 0.66 GHz) | 28.8 to 36.5 dB |
+| input-frequency suppression | >= 25 dB | 30.3 to 33.9 dB | 24.2 to 27.9 dB (misses at 0.3 Vpp, 0.66 GHz; also misses at 1.62 V with tt and ff devices at -40 and 85 C and ss at 85 C, and at 1.98 V with ss at -40 C and 1.2 Vpp, doc/crossings.md) | 28.8 to 36.5 dB |
 | mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.2 dB (mean 30.3, least 26.1) | | |
 | supply power, 0.6 GHz, test idle | <= 9 mW | 6.1 to 6.5 mW | | |
 | self-test verdicts wrong (working, dead input, output stuck low or high) | 0 | 0 | 0 | 0 |
@@ -134,14 +134,15 @@ value, so the fault check does not count it caught; it stands in signoff/pending
 
 CI prints the simulation time by bench (scripts/ci_times.py; the flow's place and route on its own line,
 outside the simulation total) and its wall time. Machines differ about four times per core, so CI's cost is
-judged against commit 9967f5c's on the same machine. On one machine (8 cores) the clean-clone CI of 9967f5c
-took 580 s and 66.5 core-minutes of simulation, and that of 0e9182a right after it 512 s and 48.0 (0.72):
-the self-test 20.1 over 33 runs against 40.1 over 39, the doubler 14.3 over 44 runs of 140 ns against 11.9
-over 44 of 80 ns, the core's bench 2.1 against 6.5, the model's benches 4.4 (the model bench 2.5, model_mc
-1.4, model_blocks and its fault 0.5), and the flow 66 s of place and route outside that total. A second pair,
-3944386 and then 9967f5c, read 48.3 against 72.4 core-minutes (0.67). That is under the 0.75 ceiling, by
-less than the spread of about a tenth that the machine itself gives such readings, and over the 0.65 aimed
-at (signoff/pending, ci_time; design notes 40).
+judged against commit 9967f5c's on the same machine. On one machine (8 cores), with one clean-clone CI
+right after the other, cf54b8c took 562 s and 51.0 core-minutes of simulation and 9967f5c 704 s and 78.2
+(0.65): the self-test 21.6 over 33 runs against 45.3 over 39, the doubler 14.9 over 44 runs of 140 ns
+against 13.6 over 44 of 80 ns, the core's bench 2.2 against 9.6, the model's benches 4.2 (the model bench
+2.5, model_mc 1.3, model_blocks and its fault 0.4), the duty at the crossings 1.2 over 8 runs of 60 ns, and
+the flow 71 s of place and route outside that total. An earlier pair, 3c98b2a (the crossings' runs then
+140 ns) and 9967f5c, read 54.6 against 80.3 (0.68). In both pairs the start-up bench and its fault, which
+the two commits share, took 9 and 16% longer in the CI of 9967f5c, so the machine's own drift is of the
+size of the margin to the 0.75 ceiling (signoff/pending, ci_time; design notes 40 and 41).
 
 ## Files
 

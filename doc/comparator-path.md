@@ -130,9 +130,9 @@ rise and fall, because the delay of a capacitively loaded stage rests on those c
 
 scripts/direct_table.py measures candidate stages at tt and at the twelve crossings of 1.62 and 1.98 V with
 -40 and 85 C (ss with high passives, ff with low), and fits each delay's change per step of process,
-temperature and supply. The comparator path on the extracted core (sq_int's crossing of ref to cmp, paths
-bench) changes per picosecond of its delay by 0.185 for process, 0.061 for temperature and -0.110 for
-supply, and the six inverters by 0.139, 0.025 and -0.155.
+temperature and supply. The comparator path on the extracted core (g2's crossing of ref to cmp, in a copy of
+the paths bench with the extracted core's node names) changes per picosecond of its delay by 0.185 for
+process, 0.061 for temperature and -0.110 for supply, and the six inverters by 0.139, 0.025 and -0.155.
 
 | stage (two in series) | process, per ps | temperature, per ps | supply, per ps |
 |---|---|---|---|
@@ -149,6 +149,7 @@ carry high and low passives here, and a linear fit says nothing of how the two p
 points. The duty is judged at every crossing on the extracted core (doc/crossings.md). The capacitor's size
 sets the mean duty; the cell's sizes set how well the two edges of each stage agree.
 
-The two capacitors cost about 0.35 mW each at 0.66 GHz (C VDD^2 f), and with the stages' crowbar current on their slow edges the macro draws 1.0 mW more at tt and 0.66 GHz than with six inverters (doubler bench). Their
+The two capacitors cost about 0.35 mW each at 0.66 GHz (C VDD^2 f), and with the stages' crowbar current on
+their slow edges the macro draws 1.0 mW more at tt and 0.66 GHz than with six inverters (doubler bench). Their
 edges are slow, so each receiving stage's trip-point and current mismatch counts for more than behind a fast
 inverter; the mismatch row's 30 draws measure it.

@@ -55,7 +55,7 @@ from `make records` at commit ed558ec.
 | output rising edges per input period | | 1.99 to 2.01 | 2 | 2 | 2 | extracted |
 | output duty cycle | mean over output periods, untrimmed | 44 to 56% | 49.6 to 52.4% | 48.2 to 50.3% | 49.7 to 53.1% | extracted |
 | output duty cycle where supply and temperature part from the process | ff, low passives, 1.62 V, -40 C; ss, high passives, 1.98 V, 85 C | 44 to 56% | 47.8 to 51.0% (ff); 49.3 to 51.2% (ss) | | | extracted |
-| input-frequency suppression | | >= 25 dB | 30.3 to 33.9 dB | 24.2 to 27.9 dB (misses at 0.3 Vpp, 0.66 GHz) | 28.8 to 36.5 dB | extracted |
+| input-frequency suppression | | >= 25 dB | 30.3 to 33.9 dB | 24.2 to 27.9 dB (misses at 0.3 Vpp, 0.66 GHz; also misses at 1.62 V with tt and ff devices at -40 and 85 C and ss at 85 C, and at 1.98 V with ss at -40 C and 1.2 Vpp, doc/crossings.md) | 28.8 to 36.5 dB | extracted |
 | input-frequency suppression, mean - 3 sigma | 30 mismatch draws, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.2 dB (mean 30.3, least 26.1) | | | extracted |
 | fourth input harmonic below the doubled tone | | | 23.5 to 36.4 dB | 23.9 to 30.5 dB | 21.0 to 38.0 dB | extracted |
 | fourth input harmonic, worst of 200 draws | tt, the four input extremes | >= 20 dB (stretch) | 19.0 dB (misses) | | | model |

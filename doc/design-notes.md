@@ -557,3 +557,13 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   tie at some sizes. The core is 10051 um2 (9421 before), and the macro draws 0.8 to 1.0 mW more at tt, most
   of it the two capacitors' C VDD^2 f. The squarer's direct-path driver now sees the two-unit stage's gates,
   and sq_dir comes 16 to 23 ps after sq_int (squarer bench, schematic), a delay common to both edges.
+- Also: the planted slip direct_driver_width_slip (the squarer's direct-path driver pfet 2.75 um for 27.5)
+  now drives the two-unit first stage's gates so slowly that the copy's block run at ss_cold stops doubling
+  (16 rising edges of lo_out in 16 periods). The model bench can place no edges there and gives no value,
+  and the fault check counts a row with a missing value as an error, not a catch; at tt and ff_hot the row
+  reads 38.5 and 40.7%, outside 44 to 56%. The slip stays as planted, listed in signoff/pending.
+- Also: CI's cost. The duty at the two crossings added 2.9 core-minutes on 140 ns runs in the clean-clone
+  CI of 3c98b2a (54.6 against 80.3 for 9967f5c right after it, 0.68). The duty row needs no settling
+  figures, and on 60 ns runs of the same bench (benches/doubler.sp takes its length from .param tstop,
+  which the configuration's corners set) it reads within 0.05 pp of the 140 ns runs at both corners and
+  all four input extremes, in 1.2 core-minutes: cf54b8c then 9967f5c read 51.0 against 78.2 (0.65).
