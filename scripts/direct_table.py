@@ -81,33 +81,28 @@ def deck(name, corner):
 
 
 def fit(rows, names):
-    """Least squares of y = mean + P p + T t + V v over the crossings; returns (mean, P, T, V) per name."""
-    xs = []
-    for name in names:
+    """Least squares of y = mean + P p + T t + V v over the crossings; returns (mean, P, T, V) per figure.
+
+    The twelve crossings are a full factorial (p in -1, 0, 1; t and v in -1, 1), so the columns are orthogonal
+    and each term is half the difference between the means of its two ends.
+    """
+    def mean(values):
+        return sum(values) / len(values)
+
+    def level(name):
         process, code = name.split("_")
-        xs.append([1.0, {"ff": -1.0, "tt": 0.0, "ss": 1.0}[process], 1.0 if code[1] == "h" else -1.0,
-                   1.0 if code[0] == "h" else -1.0])
+        return {"ff": -1, "tt": 0, "ss": 1}[process], 1 if code[1] == "h" else -1, 1 if code[0] == "h" else -1
+
     out = {}
     for key in rows[names[0]]:
-        ys = [rows[n][key] for n in names]
-        # normal equations of a 4-term fit; the design is orthogonal in t and v, so a plain solve is exact
-        ata = [[sum(x[i] * x[j] for x in xs) for j in range(4)] for i in range(4)]
-        aty = [sum(x[i] * y for x, y in zip(xs, ys)) for i in range(4)]
-        out[key] = solve(ata, aty)
+        ys = {name: rows[name][key] for name in names}
+        terms = [mean(list(ys.values()))]
+        for axis in range(3):
+            high = mean([y for name, y in ys.items() if level(name)[axis] == 1])
+            low = mean([y for name, y in ys.items() if level(name)[axis] == -1])
+            terms.append((high - low) / 2)
+        out[key] = terms
     return out
-
-
-def solve(a, b):
-    n = len(b)
-    m = [row[:] + [b[i]] for i, row in enumerate(a)]
-    for c in range(n):
-        p = max(range(c, n), key=lambda r: abs(m[r][c]))
-        m[c], m[p] = m[p], m[c]
-        for r in range(n):
-            if r != c:
-                f = m[r][c] / m[c][c]
-                m[r] = [x - f * y for x, y in zip(m[r], m[c])]
-    return [m[i][n] / m[i][i] for i in range(n)]
 
 
 def main():
