@@ -150,6 +150,7 @@ points. The duty is judged at every crossing on the extracted core (doc/crossing
 sets the mean duty; the cell's sizes set how well the two edges of each stage agree.
 
 The two capacitors cost about 0.35 mW each at 0.66 GHz (C VDD^2 f), and with the stages' crowbar current on
-their slow edges the macro draws 1.0 mW more at tt and 0.66 GHz than with six inverters (doubler bench). Their
+their slow edges the macro draws 1.0 mW more at tt and 0.66 GHz than with six inverters (doubler bench,
+extracted, 0.3 Vpp: 6.81 mW in the clean-clone CI of 3c98b2a against 5.81 mW on the circuit of 61aec8c). Their
 edges are slow, so each receiving stage's trip-point and current mismatch counts for more than behind a fast
 inverter; the mismatch row's 30 draws measure it.
