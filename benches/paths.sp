@@ -3,7 +3,7 @@ insdbl paths: stage delays of the comparator path and the direct path, and their
 * ten input periods near the end of the run, both edge directions, node crossing to node crossing:
 *   comparator path: sq_int (VDD/2) -> tri (its mean) -> g2 against ref -> cg (its mean) -> co -> cmp
 *                    -> ct, cb (VDD/2)
-*   direct path:     sq_dir (VDD/2) -> dd -> dt, db (VDD/2)
+*   direct path:     sq_dir (VDD/2) -> dd (the true chain's output) -> dt, db (VDD/2)
 * d_tri_ps is the triangle's crossing after sq_int and d_ref_ps the g2 = ref crossing after that;
 * d_cmp_ps is cmp after the g2 = ref crossing (the comparator's own delay); cmp_minus_dir_ps is ct after
 * the g2 = ref crossing less dt after sq_dir, the difference the direct path must hold over the corners;

@@ -1,6 +1,6 @@
 insdbl squarer block bench: duty and path delays of the squared input
 * The input stage and the squarer from a 50 ohm sine, sq_int into the
-* integrator, sq_dir into the direct path's first stage, sq_tap into a
+* integrator, sq_dir into the direct path's front splitter, sq_tap into a
 * gate. The bias settles from its .ic for 200 ns (at ss_cold and 1.2 Vpp a
 * 150 ns start still read 3 ps off); every figure is a mean over the ten
 * whole input periods that follow.
@@ -19,11 +19,18 @@ rsrc src rf_in 50
 xin vdd 0 rf_in bufo insdbl_inbuf
 xsq vdd 0 bufo sq_int sq_dir sq_tap insdbl_squarer
 xint 0 sq_int tri insdbl_integrator
-* sq_dir's load: the direct path's first stage, its output on a 90 fF stand-in for its capacitor.
-xla dl sq_dir 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=10 as=0.87 ad=0.725 ps=9.48 pd=7.9
-xlb dl sq_dir 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
-xlc dl sq_dir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=10 as=2.61 ad=2.175 ps=21.48 pd=17.9
-cdl dl 0 90f
+* sq_dir's load: the direct path's front splitter, each side into its last inverter and a 70 fF stand-in for
+* a chain's first stage
+xfan fa sq_dir 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xfap fa sq_dir vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xfgn sq_dir vdd fp 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
+xfgp sq_dir 0 fp vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58
+xftn ft fa 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xftp ft fa vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 as=4.35 ad=4.35 ps=30.58 pd=30.58
+xfcn fc fp 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xfcp fc fp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 as=4.35 ad=4.35 ps=30.58 pd=30.58
+cft ft 0 70f
+cfc fc 0 70f
 ctap sq_tap 0 3f
 .ic v(xin.g)={vdd/2} v(bufo)={vdd/2} v(tri)={vdd/2}
 .tran 1p 230n 195n 2p

@@ -1,29 +1,63 @@
-* insdbl_xor: direct path, equal-depth splitters, transmission-gate XOR and output buffer
+* insdbl_xor: direct path (splitter, two delay chains), cmp splitter, transmission-gate XOR and output buffer
 .subckt insdbl_xor vdd vss dir cmp lo
 
 * direct path
-* Two stages, each two units of the comparator's i2 cell driving a MIM capacitor of the integrator's kind.
-* The comparator's delay is a slow ramp through self-biased lvt-mix stages and follows process, temperature
-* and the passives as well as the supply. With the capacitor most of each stage's load, these stages follow
-* the same terms, where rail-driven standard-Vt inverters follow mostly the supply (scripts/direct_table.py).
-* Two units a stage halve the spread that each device's current mismatch puts between its rise and fall.
-* 8.9 x 8.9 um centres the duty over the corners.
-XMl1a l1 dir vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=10 as=0.87 ad=0.725 ps=9.48 pd=7.9
-XMl1b l1 dir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
-XMl1c l1 dir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=10 as=2.61 ad=2.175 ps=21.48 pd=17.9
-XCl1 l1 vss sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9 mult=1
+* The splitter stands in front of the delay, on sq_dir's fast edges, and each of its outputs drives its own
+* chain of two delay stages. The XOR's rising edges are the direct path's: one comes from each chain, and both
+* by the same transitions (splitter output falling, first stage's pfet, second stage's lvt nfet, output
+* inverter's pfet), so the stages' rise-fall difference, which moves with supply and temperature, drops out of
+* the alternate edges' spacing, and no splitter sits on a slow ramp.
+* Front splitter: true side through two inverters, complement through a pass gate held on and one inverter.
+* The pass gate's 1.75 / 3.5 um against the first inverter's 2 / 5 um set the sq_dir-rising path about 3 ps
+* faster than the sq_dir-falling one at tt (7 ps spread over the corners), which centres the squared input's
+* duty error (positive at 1.2 Vpp) in the alternate rising edges' spacing.
+XMfan fa dir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMfap fa dir vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 as=1.856 ad=1.856 ps=13.38 pd=13.38
+XMfgn dir vdd fp vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
+XMfgp dir vss fp vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58
+* N 6 / P 15 drive a chain's first stage (about 70 fF of gates) with edges of the squarer's direct driver's kind.
+XMftn ft fa vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMftp ft fa vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 as=4.35 ad=4.35 ps=30.58 pd=30.58
+XMfcn fc fp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMfcp fc fp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 as=4.35 ad=4.35 ps=30.58 pd=30.58
+
+* Delay chains, one from ft (l1, dd) and one from fc (k1, kd), drawn alike. Each is two stages, each stage two
+* units of the comparator's i2 cell driving a MIM capacitor of the integrator's kind. The comparator's delay is
+* a slow ramp through self-biased lvt-mix stages and follows process, temperature and the passives as well as
+* the supply. With the capacitor most of each stage's load, these stages follow the same terms, where
+* rail-driven standard-Vt inverters follow mostly the supply (scripts/direct_table.py). Two units a stage halve
+* the spread that each device's current mismatch puts into a chain's delay. 7.8 x 7.8 um centres the duty over
+* the corners.
+XMl1a l1 ft vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=10 as=0.87 ad=0.725 ps=9.48 pd=7.9
+XMl1b l1 ft vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
+XMl1c l1 ft vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=10 as=2.61 ad=2.175 ps=21.48 pd=17.9
+XCl1 l1 vss sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45 mult=1
 * The second stage's input is the first one's slow ramp, on which its standard-Vt nfet turns on late; fourteen
-* lvt fingers in place of ten bring its fall level with its rise.
+* lvt fingers in place of ten speed its fall, the transition that the XOR's rising edges take.
 XMl2a dd l1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=14 as=1.16 ad=1.015 ps=12.64 pd=11.06
 XMl2b dd l1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
 XMl2c dd l1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=10 as=2.61 ad=2.175 ps=21.48 pd=17.9
-XCl2 dd vss sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9 mult=1
+XCl2 dd vss sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45 mult=1
+XMk1a k1 fc vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=10 as=0.87 ad=0.725 ps=9.48 pd=7.9
+XMk1b k1 fc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
+XMk1c k1 fc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=10 as=2.61 ad=2.175 ps=21.48 pd=17.9
+XCk1 k1 vss sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45 mult=1
+XMk2a kd k1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=14 as=1.16 ad=1.015 ps=12.64 pd=11.06
+XMk2b kd k1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
+XMk2c kd k1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=10 as=2.61 ad=2.175 ps=21.48 pd=17.9
+XCk2 kd vss sky130_fd_pr__cap_mim_m3_1 w=7.45 l=7.45 mult=1
+
+* Output inverters on the chains' slow ramps, N 3 / P 7.5 as the cmp splitter's: db from dd, dt from kd. Both
+* trip on a falling ramp for the XOR's rising edges, so their trip point moves both alike.
+XMdbn db dd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMdbp db dd vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
+XMdtn dt kd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMdtp dt kd vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
 
 * splitter on cmp
 * True side through two inverters, complement through a pass gate held on and one inverter: both outputs
-* come from equal inverters at equal depth. The two splitters are identical so that their residual skews
-* cancel in the XOR. Output inverters N 3 / P 7.5 and first pfets 5 um, sized on the extracted core, whose
-* wiring loads the splitters more than the schematic did.
+* come from equal inverters at equal depth. Output inverters N 3 / P 7.5 and first pfet 5 um, sized on the
+* extracted core, whose wiring loads the splitter more than the schematic did.
 XMcan ca cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMcap ca cmp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMcgn cmp vdd cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -32,16 +66,6 @@ XMctn ct ca vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 p
 XMctp ct ca vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
 XMcbn cb cp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMcbp cb cp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
-
-* splitter on dd, a copy of the one on cmp
-XMdan da dd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMdap da dd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMdgn dd vdd dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMdgp dd vss dp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMdtn dt da vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMdtp dt da vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
-XMdbn db dp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMdbp db dp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58
 
 * transmission-gate XOR, x = ct ? dt : db
 XMt1n dt ct x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -538,15 +538,16 @@ class Block:
 
 
 def channel_block(canvas, name, devices, nrow, prow, order, x0, y0, height=None, vss="vss", vdd="vdd",
-                  first="p", equal=(), extra=None):
+                  first="p", equal=(), extra=None, outer=()):
     """Draw NMOS devices NROW above a vss rail at y0 and PMOS devices PROW below a vdd rail.
 
     The channel between them holds two sets of met2 tracks, one a net: the lower set takes the NMOS row's
     terminals and the upper set the PMOS row's, each by a straight met1 riser, so risers never cross. A net on
     both sets is joined by a met3 strap with a via2 at each end. ORDER lists the nets bottom first; the tracks of
     each group in EQUAL are drawn over one span, and EXTRA gives {net: [x, ...]} where the lower set's track
-    must reach for wires from outside. Each row entry is (device name, x offset from x0 or None to follow the
-    previous device, pad side).
+    must reach for wires from outside. With OUTER, the upper set is laid from the PMOS row down, the nets in
+    OUTER first, so that their risers from the PMOS row cross no other track. Each row entry is (device name,
+    x offset from x0 or None to follow the previous device, pad side).
     """
     block = Block(name)
     rows_n, rows_p = [], []
@@ -621,11 +622,16 @@ def channel_block(canvas, name, devices, nrow, prow, order, x0, y0, height=None,
                 for net in group:
                     spans[(net, half)] = union
 
-    # Tracks share a lane where their spans leave a gap, taken in ORDER from the lowest lane up.
+    # Tracks share a lane where their spans leave a gap, taken in ORDER from the lowest lane up (the upper set
+    # from the highest lane down where OUTER is given).
     lanes = {"low": [], "up": []}
     lane_of = {}
     for half in ("low", "up"):
-        for net in [n for n in order if (n, half) in spans]:
+        nets = [n for n in order if (n, half) in spans]
+        down = half == "up" and bool(outer)
+        if down:
+            nets = [n for n in nets if n in outer] + [n for n in nets[::-1] if n not in outer]
+        for net in nets:
             a, b = spans[(net, half)]
             for k, used in enumerate(lanes[half]):
                 if all(b + 0.4 <= c or d + 0.4 <= a for c, d in used):
@@ -635,6 +641,8 @@ def channel_block(canvas, name, devices, nrow, prow, order, x0, y0, height=None,
             else:
                 lanes[half].append([(a, b)])
                 lane_of[(net, half)] = len(lanes[half]) - 1
+        if down:
+            lane_of.update({(net, half): len(lanes[half]) - 1 - lane_of[(net, half)] for net in nets})
 
     ydiff_n = y0 + RAIL + max(r.clearance for r, _, _ in rows_n)
     chan0 = ydiff_n + max(r.reach for r, _, _ in rows_n) + 0.30
@@ -888,28 +896,53 @@ def centre(box):
 
 
 def xor(canvas, x0, y0, height=None, extra=None):
-    """The comparator's splitter (cmp) on the left and the direct path's (dd) on the right, mirror images
-    about the transmission gates and the output buffer between them; the direct path's two stages beyond,
-    towards the squarer. The splitters' outputs run on tracks of equal span."""
+    """The comparator's splitter (cmp) on the left, then the transmission gates and the output buffer; beyond
+    them the direct path's two delay chains, each its output inverter and two stages, and the front splitter at
+    the right end, where sq_dir enters. The chains are one column sequence drawn twice, so that their slow
+    nodes carry the same wiring; build() places their capacitors under them. The splitters' outputs run on
+    tracks of equal span."""
     devices, net = block_devices("insdbl_xor")
     left = [("cg", "left"), ("ca", "left"), ("cb", "left"), ("ct", "left")]
     centre_ = [("t1", "left"), ("o1", "right"), ("o", "right"), ("t2", "right")]
-    right = [("dt", "right"), ("db", "right"), ("da", "right"), ("dg", "right")]
-    prow, nrow = [], []
-    for stage, pad in left + centre_ + right:
-        prow.append((f"XM{stage}p", None, pad))
-        nrow.append((f"XM{stage}n", f"XM{stage}p", pad))
+    front = [("fc", "right"), ("fg", "right"), ("ft", "right"), ("fa", "right")]
+    columns = [([f"XM{stage}p"], [f"XM{stage}n"], pad) for stage, pad in left + centre_]
 
-    # direct path, each stage drawn as the comparator's i2, stage 2 beside the dd splitter
-    for stage in ("l2", "l1"):
-        prow.append((f"XM{stage}c", None, "right"))
-        nrow.append((f"XM{stage}a", f"XM{stage}c", "right"))
-        nrow.append((f"XM{stage}b", None, "right"))
-    order = [net(n) for n in ["vdd", "cmp", "ca", "cp", "ct", "cb", "x", "xo", "lo", "db", "dt", "dp", "da", "dd",
-                              "l1", "dir", "vss"]]
-    equal = [(net("ct"), net("cb")), (net("dt"), net("db"))]
+    # delay chains, each stage drawn as the comparator's i2
+    for out, stages in (("dt", ("k2", "k1")), ("db", ("l2", "l1"))):
+        columns.append(([f"XM{out}p"], [f"XM{out}n"], "right"))
+        for stage in stages:
+            columns.append(([f"XM{stage}c"], [f"XM{stage}a", f"XM{stage}b"], "right"))
+    columns += [([f"XM{stage}p"], [f"XM{stage}n"], pad) for stage, pad in front]
+    prow, nrow = column_rows(devices, columns)
+
+    # The slow nodes take the lanes next to their rows, with vdd and vss between them and the fast tracks. The
+    # order of the others gives dt and db, and ft and fc, equal loads on the extracted core (within 0.3 fF).
+    slow = [net(n) for n in ("kd", "dd", "k1", "l1")]
+    order = slow + [net(n) for n in ["vdd", "dt", "cmp", "ca", "cp", "ct", "cb", "x", "xo", "lo", "ft", "fc", "db",
+                                     "fp", "fa", "dir", "vss"]]
+    equal = [(net("ct"), net("cb")), (net("dt"), net("db")), (net("fc"), net("ft"))]
     return channel_block(canvas, "xor", devices, nrow, prow, order, x0, y0, height=height, equal=equal,
-                         extra=extra)
+                         extra=extra, outer=slow)
+
+
+def column_rows(devices, columns):
+    """PROW and NROW entries at fixed offsets for channel_block from COLUMNS (PMOS names, NMOS names, pad
+    side): each column's first devices start together, where both rows are free, so that a column's layout
+    depends on its own devices only."""
+    cursor = {"p": 0.0, "n": 0.0}
+    entries = {"p": [], "n": []}
+    for pnames, nnames, pad in columns:
+        rows = {"p": [device_row(devices[n]) for n in pnames], "n": [device_row(devices[n]) for n in nnames]}
+        start = max(cursor[side] - rows[side][0].extent(pad)[0] for side in rows)
+        for side, placed in rows.items():
+            offset = start
+            for k, row in enumerate(placed):
+                left, right = row.extent(pad)
+                if k:
+                    offset = cursor[side] - left
+                entries[side].append((row, offset, pad))
+                cursor[side] = offset + right + 0.40
+    return entries["p"], entries["n"]
 
 
 def matched_row(model, length, width, pairs, name, source):
@@ -1135,8 +1168,8 @@ CAP_GAP = 1.2          # between two MIM capacitors' bottom plates (capm.2b)
 def build(cells):
     """The core: the comparator, XOR and squarer in one transistor row over a row of passives, each passive
     under the transistors it serves. From the left: the vb divider over Cb and Rb, Cx, C2 over R2, then RL,
-    Cac and Rf under the pair and the decision inverter, the direct path's Cl2 and Cl1 under the XOR, and C1's
-    plates about R1 under the squarer."""
+    Cac and Rf under the pair and the decision inverter, the delay chains' capacitors under their stages in the
+    XOR, and C1's plates about R1 under the squarer."""
     canvas = Canvas("insdbl_core")
     cdev, cnet = block_devices("insdbl_comparator")
     idev, _ = block_devices("insdbl_integrator")
@@ -1199,14 +1232,29 @@ def build(cells):
     rf = ResArray(canvas, "rf", cells, *origin_for(rf_cell, x, y_top - 0.3))
     x = rf.bbox[2] + GAP
 
-    # Cl2 (dd) and Cl1 (l1) turned, bottom plate's strip down, so that the top plates leave upwards
+    # Delay chains' capacitors turned, bottom plate's strip down, so that the top plates leave upwards. The fc
+    # chain's pair (k1, kd) is centred under the straps of its two slow nodes, and the ft chain's pair is the
+    # same pair moved by the chains' offset, so that both chains' wires come out alike.
+    chains = (("XCk2", "XCk1"), ("XCl2", "XCl1"))
+    slow = [[xdev[name].nets[0] for name in pair] for pair in chains]
+    offsets = {snap(xor_dry.strap_of[a] - xor_dry.strap_of[b]) for b, a in zip(*slow)}
+    if len(offsets) != 1:
+        raise ValueError(f"xor: the chains' straps are not one offset apart: {sorted(offsets)}")
+    shift = offsets.pop()
+    cap_cell = cells[passive_key(xdev["XCk2"])]
+    (cx0, cy0), (cx1, cy1) = cap_cell.bounding_box()
+    width = cy1 - cy0
+    first = snap(sum(xor_dry.strap_of[net] for net in slow[0]) / 2 - width - CAP_GAP / 2)
+    if first < x:
+        raise ValueError(f"xor: the fc chain's capacitors start at {first:.2f}, left of Rf's edge {x:.2f}")
     direct = []
-    for name in ("XCl2", "XCl1"):
-        (cx0, cy0), (cx1, cy1) = cells[passive_key(xdev[name])].bounding_box()
-        direct.append(Passive(canvas, xdev[name], cells, x - cy0, y_top + cx0, rotation=270))
-        x = direct[-1].bbox[2] + CAP_GAP
-    cl2, cl1 = direct
-    x = cl1.bbox[2] + 1.5
+    for k, pair in enumerate(chains):
+        for m, name in enumerate(pair):
+            if passive_key(xdev[name]) != passive_key(xdev["XCk2"]):
+                raise ValueError(f"{name}: the delay chains' capacitors differ")
+            left = snap(first + k * shift + m * (width + CAP_GAP))
+            direct.append(Passive(canvas, xdev[name], cells, left - cy0, y_top + cx0, rotation=270))
+    x = direct[-1].bbox[2] + 1.5
 
     # C1 plates mirrored about R1
     w_c1 = size_of(c1_cell)[0]
@@ -1252,16 +1300,26 @@ def build(cells):
     vss_rail = (y_row, y_row + RAIL)
     row_a, row_b = snap(y_top + 1.95), snap(y_top + 2.75)
 
-    # l1 and dd
-    # Each top plate reaches its track's near end by one run along a channel row, clear of the XOR's other
-    # tracks: both nodes are slow, and every wire adds to the capacitor each carries.
-    for cap, row in ((cl2, row_b), (cl1, row_a)):
+    # k1, kd, l1 and dd
+    # Each top plate rises straight into its node's strap: the nodes are slow, and every wire adds to the
+    # capacitor each carries.
+    if {net: xor_block.strap_of[net] for pair in slow for net in pair} != {
+            net: xor_dry.strap_of[net] for pair in slow for net in pair}:
+        raise ValueError("xor: the landings moved the delay chains' straps")
+    for cap in direct:
         net = cap.device.nets[0]
-        x_exit = risers.near(cap.terminals[net][2] - 0.6, -0.45, along(cap.terminals[net], 0.5))
+        x_exit = xor_block.strap_of[net]
+        if not along(cap.terminals[net], 0.5)[0] <= x_exit <= along(cap.terminals[net], 0.5)[1]:
+            raise ValueError(f"{cap.device.name}: the strap of {net} at {x_exit:.2f} is not over the top plate")
         landing = plate_exit(canvas, cap, "top", x_exit)
-        a, _, b = track(xor_block, net)
-        x_drop = risers.near(snap(a + 0.3), within=(snap(a + 0.3), snap(b - 0.3)))
-        route(canvas, net, landing, row, x_drop, xor_block)
+        drop(canvas, xor_block, net, x_exit, landing[1])
+
+    # both chains' slow nodes drawn alike
+    drawn = lambda net, dx=0.0: sorted((layer, (snap(b[0] + dx), b[1], snap(b[2] + dx), b[3]))
+                                       for layer, b, n in canvas.shapes if n == net)
+    for net_b, net_a in zip(*slow):
+        if drawn(net_a) != drawn(net_b, shift):
+            raise ValueError(f"xor: {net_a} is not drawn as {net_b} is")
 
     # vdd down the left edge to Rt
     x_edge = snap(cmp_block.x0 - 1.0)
@@ -1280,11 +1338,12 @@ def build(cells):
         guard_tie(canvas, passive, vss_rail)
     x_tie = risers.near(c2.terminals[vss][0] + 1.0, within=along(c2.terminals[vss], 0.4))
     rail_tie(canvas, x_tie, plate_tab(canvas, c2, "top", x_tie, 0.6)[1], vss_rail, vss)
-    # Cl1's bottom plate joins Cl2's along their strips: above Cl1 the XOR's straps may leave no room for a tie.
-    x_tie = risers.near(cl2.terminals[vss][0] + 1.0, within=along(cl2.terminals[vss], 0.4))
-    rail_tie(canvas, x_tie, plate_tab(canvas, cl2, "top", x_tie, 0.6)[1], vss_rail, vss)
-    a, b = cl2.terminals[vss], cl1.terminals[vss]
-    canvas.box(MET3, a[2] - 0.5, max(a[1], b[1]), b[0] + 0.5, min(a[3], b[3]), vss)
+    # Each chain's pair of bottom plates is joined across its gap and tied once, at its left end.
+    for left, right in (direct[:2], direct[2:]):
+        x_tie = risers.take(snap(left.terminals[vss][0] + 0.8))
+        rail_tie(canvas, x_tie, plate_tab(canvas, left, "top", x_tie, 0.6)[1], vss_rail, vss)
+        a, b = left.terminals[vss], right.terminals[vss]
+        canvas.box(MET3, a[2] - 0.5, max(a[1], b[1]), b[0] + 0.5, min(a[3], b[3]), vss)
     for cap in (c1a, c1b):
         b = cap.terminals[vss]
         for at in (b[0] + 1.0, b[2] - 1.0):

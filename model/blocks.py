@@ -13,10 +13,12 @@ parameters:
     tau2_ns           effective time constant of that lag, lag = T^2 / (32 tau2)
     cmp_up_ps         g2 rising through ref to the edge of cmp that follows (the comparator, up to its output)
     cmp_down_ps       g2 falling through ref to the next edge of cmp
-    dir_up_ps         sq_int rising to the next edge of dd (the squarer's direct-path driver and the direct path)
+    dir_up_ps         sq_int rising to the next edge of dd (the squarer's direct-path driver, the front splitter's
+                      true side and the true chain)
     dir_down_ps       sq_int falling to the next edge of dd
-    xor_dir_up_ps     that dd edge (after sq_int rising) to the next edge of lo_out (the dd splitter, the XOR and
-                      the output buffer)
+    xor_dir_up_ps     that dd edge (after sq_int rising) to the next edge of lo_out, which the complement chain
+                      makes (the two chains' difference, an output inverter, the XOR and the output buffer); the
+                      model uses only the sum with dir_up_ps
     xor_dir_down_ps   the dd edge after sq_int falling to the next edge of lo_out
     xor_cmp_up_ps     the cmp edge after g2 rising through ref to the next edge of lo_out (the cmp splitter, the
                       XOR and the output buffer)

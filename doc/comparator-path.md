@@ -113,20 +113,50 @@ stages slew depends on their trip-point current, which follows process and tempe
 supply less than a rail-driven inverter does. The direct path is therefore built from the same kind of stage
 running the same way, with a slow output edge into the next stage's trip point.
 
+Its second job is to place the output's rising edges. Each output pulse runs from a direct-path edge to a
+comparator-path edge, and the XOR's rising edges are the direct path's, one after each edge of sq_dir. The
+input-frequency component grows with the difference between the two spacings of those rising edges (e_r), so
+the delay from sq_dir's rising edge must equal the delay from its falling edge. With one chain, one of those
+edges travels through the stages' pull-ups and the other through their pull-downs, and the slow ramps then
+meet a splitter whose true and complement sides trip at different points of the ramp. Both differences move
+with supply and temperature (at tt, 1.62 V, 85 C the splitter alone put 22 ps between the two edges). So the
+splitter now stands in front of the delay, on sq_dir's fast edges, and each of its outputs drives a chain of
+its own:
+
 ```
- sq_dir --[2 units of i2's cell]-- l1 --[2 units, 14 lvt nfet fingers]-- dd --> splitter
-                                   |                                     |
-                                 Cl1 (MIM)                             Cl2 (MIM)
+              +--[inv]--[inv 6/15]-- ft --[2 units]-- l1 --[2 units, 14 lvt]-- dd --[inv 3/7.5]-- db --+
+ sq_dir ------+                                      |                        |                       +--> TG XOR
+              +--[pass gate]--[inv 6/15]-- fc --[2 units]-- k1 --[2 units, 14 lvt]-- kd --[inv 3/7.5]-- dt --+
+                                                     |                        |
+                                                 Cl1, Ck1 (MIM)           Cl2, Ck2 (MIM)
 ```
 
+The XOR passes dt while cmp is high and db while it is low, so its rising edges are dt's rising edge (after
+sq_dir rises) and db's (after sq_dir falls). Both come through the same transitions of identical chains: a
+splitter output falling, the first stage's pull-up, the second stage's pull-down and the output inverter's
+pull-up. The stages' rise-fall difference and the output inverters' trip point move both edges alike and
+drop out of e_r. What remains is the front splitter's skew on fast edges, the two chains' mismatch, and the
+squared input's own duty error, which sq_dir carries straight into e_r (the comparator path is immune to it,
+since it fires at the triangle's mean). The chains' falling edges at db and dt are not used for timing: the
+XOR only needs the unselected input settled before the next comparator edge, a quarter period later.
+
 Each stage is two units of the symmetric cell that i2 uses (nfet_01v8_lvt 2.5/0.35 in five fingers,
-nfet_01v8 1/0.15 and pfet_01v8_lvt 7.5/0.35 in five fingers, a unit), driving a cap_mim_m3_1 of 8.9 by
-8.9 um, about 160 fF, which is most of the node's load once the wiring (about 20 fF) and the next gates are
-counted. The capacitor brings the cap corner into the stage's delay, as the integrator's T/16RC term has it.
-The second stage takes the first one's slow ramp, on which its standard-Vt nfet turns on late, so it has 14
-lvt nfet fingers in place of 10 to bring its fall level with its rise. Two units a stage, rather than one
-unit with half the capacitor, halve the variance that each device's current mismatch puts between a stage's
-rise and fall, because the delay of a capacitively loaded stage rests on those currents.
+nfet_01v8 1/0.15 and pfet_01v8_lvt 7.5/0.35 in five fingers, a unit), driving a cap_mim_m3_1 of 7.8 by 7.8 um,
+about 125 fF, which is most of the node's load once the wiring (about 25 fF) and the next gates are counted.
+The capacitor brings the cap corner into the stage's delay, as the integrator's T/16RC term has it. The second
+stage takes the first one's slow ramp, on which its standard-Vt nfet turns on late, so it has 14 lvt nfet
+fingers in place of 10, which speeds the pull-down that the rising edges take. Two units a stage, rather than
+one unit with half the capacitor, halve the variance that each device's current mismatch puts into a chain's
+delay.
+
+The front splitter is the cmp splitter's kind (two inverters against a pass gate held on and one inverter),
+with N 6 / P 15 um last inverters for the first stages' 70 fF of gates. Its skew sets the offset that adds to
+the squared input's duty error in e_r. Balanced (pass gate 2 / 4 um) the sq_dir-falling path's edge comes
+10.6 ps late at tt; a narrower pass gate or a stronger first inverter moves it earlier, but also widens its
+spread over supply, because the pass gate slows more than the inverter at 1.62 V. The pass gate is 1.75 / 3.5
+um, which leaves the offset between -2.2 and +5.3 ps over the crossings (+3.1 ps at tt), the value for which
+the worst cases at 0.3 Vpp (where the squared input's error is most negative, down to -12 ps) and at 1.2 Vpp
+(most positive, up to +31 ps at ss, 1.98 V, -40 C) balance.
 
 scripts/direct_table.py measures candidate stages at tt and at the twelve crossings of 1.62 and 1.98 V with
 -40 and 85 C (ss with high passives, ff with low), and fits each delay's change per step of process,
@@ -146,11 +176,5 @@ six inverters' delay plus that difference's excess, from the same paths runs) ch
 -0.126 per picosecond of its mean, and the capacitively loaded lvt-mix stage comes closest to that. These
 fits are a guide to the kind of stage, not a proof: they lump the passives with the devices, since ss and ff
 carry high and low passives here, and a linear fit says nothing of how the two paths curve between its
-points. The duty is judged at every crossing on the extracted core (doc/crossings.md). The capacitor's size
-sets the mean duty; the cell's sizes set how well the two edges of each stage agree.
-
-The two capacitors cost about 0.35 mW each at 0.66 GHz (C VDD^2 f), and with the stages' crowbar current on
-their slow edges the macro draws 1.0 mW more at tt and 0.66 GHz than with six inverters (doubler bench,
-extracted, 0.3 Vpp: 6.81 mW in the clean-clone CI of 3c98b2a against 5.81 mW on the circuit of 61aec8c). Their
-edges are slow, so each receiving stage's trip-point and current mismatch counts for more than behind a fast
-inverter; the mismatch row's 30 draws measure it.
+points. The duty is judged at every crossing on the extracted core (doc/crossings.md). The capacitors' size
+sets the mean duty; the front splitter sets the rising edges' offset.
