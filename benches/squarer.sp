@@ -22,7 +22,7 @@ xint 0 sq_int tri insdbl_integrator
 * sq_dir's load: the direct path's front splitter, each side into its last inverter and a 70 fF stand-in for
 * a chain's first stage
 xfan fa sq_dir 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xfap fa sq_dir vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xfap fa sq_dir vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 as=1.856 ad=1.856 ps=13.38 pd=13.38
 xfgn sq_dir vdd fp 0 sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
 xfgp sq_dir 0 fp vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58
 xftn ft fa 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58

@@ -23,7 +23,7 @@ XM2pl sq n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=8 as=3.625 ad=2.9
 XMin sq_int sq vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XMip sq_int sq vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 as=12.76 ad=12.76 ps=88.58 pd=88.58
 * Direct-path driver: into the direct path's front splitter. At 10/27.5 it
-* comes 9 to 15 ps after the integrator driver (squarer bench, skew_ps), a
+* comes 9 to 16 ps after the integrator driver (squarer bench, skew_ps), a
 * delay common to both of sq_dir's edges, which the direct path's
 * capacitors are sized to take up.
 XMdn sq_dir sq vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58

@@ -8,9 +8,9 @@
 * inverter's pfet), so the stages' rise-fall difference, which moves with supply and temperature, drops out of
 * the alternate edges' spacing, and no splitter sits on a slow ramp.
 * Front splitter: true side through two inverters, complement through a pass gate held on and one inverter.
-* The pass gate's 1.75 / 3.5 um against the first inverter's 2 / 5 um set the sq_dir-rising path about 3 ps
-* faster than the sq_dir-falling one at tt (7 ps spread over the corners), which centres the squared input's
-* duty error (positive at 1.2 Vpp) in the alternate rising edges' spacing.
+* The first inverter's 6.4 um pfet against the pass gate's 1.75 / 3.5 um brings the edge after sq_dir falls
+* 5 ps ahead of the one after it rises at tt (2 to 12 ps over the supply-temperature crossings), which
+* balances the squared input's duty error between 0.3 Vpp (negative) and 1.2 Vpp (positive).
 XMfan fa dir vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMfap fa dir vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 as=1.856 ad=1.856 ps=13.38 pd=13.38
 XMfgn dir vdd fp vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 as=0.5075 ad=0.5075 ps=4.08 pd=4.08
@@ -26,7 +26,7 @@ XMfcp fc fp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 as=4.35 ad=4.35 ps=30.58
 * a slow ramp through self-biased lvt-mix stages and follows process, temperature and the passives as well as
 * the supply. With the capacitor most of each stage's load, these stages follow the same terms, where
 * rail-driven standard-Vt inverters follow mostly the supply (scripts/direct_table.py). Two units a stage halve
-* the spread that each device's current mismatch puts into a chain's delay. 7.8 x 7.8 um centres the duty over
+* the spread that each device's current mismatch puts into a chain's delay. 7.45 x 7.45 um centres the duty over
 * the corners.
 XMl1a l1 ft vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=10 as=0.87 ad=0.725 ps=9.48 pd=7.9
 XMl1b l1 ft vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 as=0.58 ad=0.29 ps=5.16 pd=2.58
