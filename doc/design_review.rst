@@ -312,9 +312,9 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - The direct path's slow edges reach the splitter and XOR, and sq_dir's edge into the first stage's 50 fF
        of gate moves its two edges apart, so e_r follows the amplitude and the corner.
      - risks
-     - None yet: the alternate-edge work (signoff/pending, fin_suppression).
-     - e_r at every crossing (doc/crossings.md); row fin_suppression_mismatch 21.2 dB, least draw 26.1 dB
-       (CI of 3c98b2a).
+     - The splitter stands in front of the delay on sq_dir's fast edges, with a chain for each output (R-23).
+     - e_r at every crossing (doc/crossings.md); row fin_suppression_mismatch 20.9 dB, least draw 29.1 dB
+       (signoff run of b8d046e).
    * - R-21
      - The model must carry the direct path's delay, which now moves from about 150 to 410 ps over the corners
        on purpose.
@@ -322,10 +322,16 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - The model's block runs measure the direct path's up and down delays at each corner (model/blocks.py).
      - Row model_duty 0.16 to 0.82 pp (CI of 3c98b2a, model against extracted).
    * - R-22
-     - The planted direct_driver_width_slip slows sq_dir into the two-unit first stage so far that the block
+     - The planted direct_driver_width_slip slows sq_dir into the direct path's front splitter so far that the block
        run at ss_cold stops doubling; its row gives no value there, and the fault check counts that as an
        error, not a catch.
      - risks
      - None: the slip stays as planted and is listed (signoff/pending); at tt and ff_hot its row reads 38.5
        and 40.7% against 44 to 56%.
      - Fault check (CI of 3c98b2a).
+   * - R-23
+     - e_r parted at supply-temperature crossings: 23.2 dB at tt, 1.62 V, 85 C. Review of the two-chain fix:
+       the squared input's 1.2 Vpp error binds.
+     - blocks
+     - Front splitter, two identical chains, offset balanced (design notes 42).
+     - signoff/insdbl_fin_crossings.toml; doc/crossings.md.

@@ -7,7 +7,8 @@ technique: the squared input drives a passive RC integrator, a comparator fires 
 crosses its own mean (a quarter period later), and a transmission-gate XOR of the comparator with a
 matched-delay direct path gives two pulses per input period. The direct path is built from the comparator's
 own kind of stage, lvt-mix cells slewing into capacitors, so that the two paths' delays follow process,
-supply, temperature and the passives together. Its key figure is the output duty
+supply, temperature and the passives together; a splitter in front feeds one such chain with sq_dir and one
+with its complement, so that both of the XOR's rising edges come through the same transitions. Its key figure is the output duty
 cycle, which sets the fourth-harmonic spur. A self-test for a production tester (slow pins, 20 MHz tester
 clock) checks that the macro doubles.
 
@@ -15,7 +16,7 @@ clock) checks that the macro doubles.
           Cc                            insdbl_core (drawn)
  rf_in --||--> inbuf --> squarer --+-- sq_int --R1--+-- tri --Cx--> g2 --+--------------------> lvt pair --> d2 --Cac--> decision --> i2 -- cmp --> splitter --+
  (50 ohm)      (self-    |         |               C1     (onto 0.65 VDD)  +-- R2 C2 --> ref --> (pfet mirror, RL, tail from ibias)     stage (self-biased)            |
-               biased)   |         +-- sq_dir --> two lvt-mix stages into MIM -- dd --> splitter ---------------------------------------------------------> TG XOR --> lo_out
+               biased)   |         +-- sq_dir --> splitter ==> two chains of two lvt-mix stages into MIM ==> dt, db ---------------------------------------> TG XOR --> lo_out
                          +-- Schmitt --> sq_tap                                                                                                                  (50 fF)
  ibias (20 uA) --> comparator tail
  test_en --+--> div8 (en) <-- sq_tap --> clk_in8 --+
@@ -27,7 +28,8 @@ clock) checks that the macro doubles.
 
 Figures from `signoff run` (`make test`) on the whole macro with the drawn core extracted (wiring
 capacitance, each transistor's parallel fingers as one device with m copies; the input stage and the
-prescalers schematic), from the clean-clone CI of commit 3c98b2a, 2026-12-25. Each row holds over 0.3 to
+prescalers schematic), from `signoff run` on commit b8d046e, 2026-12-25 (the clean-clone CI of the head runs
+the same simulations). Each row holds over 0.3 to
 1.2 Vpp and 0.54 to 0.66 GHz; a range is over those four input extremes. The model's rows compare the
 real-number model, with its parameters from block runs of the extracted core at the same corner, with the
 transistors; the logic's rows are the self-test's RTL and its routed netlist. doc/datasheet.md gives the
@@ -36,25 +38,26 @@ same figures for the integrator, with the tester procedure.
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | output rising edges per input period | 1.99 to 2.01 | 2 | 2 | 2 |
-| output duty cycle | 44 to 56% | 49.6 to 52.4% | 48.2 to 50.3% | 49.7 to 53.1% |
-| output duty cycle where supply and temperature part from the process: ff, low passives, 1.62 V, -40 C; ss, high passives, 1.98 V, 85 C (signoff/insdbl_duty_crossings.toml) | 44 to 56% | 47.8 to 51.0% (ff); 49.3 to 51.2% (ss) | | |
-| input-frequency suppression | >= 25 dB | 30.3 to 33.9 dB | 24.2 to 27.9 dB (misses at 0.3 Vpp, 0.66 GHz; also misses at 1.62 V with tt and ff devices at -40 and 85 C and ss at 85 C, and at 1.98 V with ss at -40 C and 1.2 Vpp, doc/crossings.md) | 28.8 to 36.5 dB |
-| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.2 dB (mean 30.3, least 26.1) | | |
-| supply power, 0.6 GHz, test idle | <= 9 mW | 6.1 to 6.5 mW | | |
+| output duty cycle | 44 to 56% | 49.1 to 51.8% | 47.2 to 48.5% | 48.9 to 52.2% |
+| output duty cycle where supply and temperature part from the process: ff, low passives, 1.62 V, -40 C; ss, high passives, 1.98 V, 85 C (signoff/insdbl_duty_crossings.toml) | 44 to 56% | 45.1 to 47.8% (ff); 50.7 to 52.9% (ss) | | |
+| input-frequency suppression where supply and temperature part from the process: tt, 1.62 V, 85 C; ss, high passives, 1.62 V, 85 C and 1.98 V, -40 C (signoff/insdbl_fin_crossings.toml) | >= 25 dB | 26.3 to 33.8 dB (tt); 27.8 to 41.5 dB (ss, 85 C); 25.4 to 29.0 dB (ss, -40 C) | | |
+| input-frequency suppression | >= 25 dB | 35.0 to 42.1 dB | 26.0 to 32.8 dB | 35.9 to 40.9 dB |
+| mismatch: mean - 3 sigma of 30 samples, 0.3 Vpp, 0.66 GHz | >= 20 dB | 20.9 dB (mean 36.9, least 29.1) | | |
+| supply power, 0.6 GHz, test idle | <= 9 mW | 7.1 to 7.4 mW | | |
 | self-test verdicts wrong (working, dead input, output stuck low or high) | 0 | 0 | 0 | 0 |
 | self-test done, tester cycles | <= 8 | 4 (8 with a dead input) | 4 (8) | 4 (8) |
 | dead input: input-prescaler edges (project row) | 0 | 0 | 0 | 0 |
-| dead input: output-prescaler edges (project row) | 0 | 21 to 35 (misses) | 5 to 8 (misses) | 15 to 37 (misses) |
-| settling: change of e_r, e_f between two windows (project rows) | <= 1 ps | 0.10, 0.32 ps | 0.85, 0.39 ps | 0.21, 0.10 ps |
+| dead input: output-prescaler edges (project row) | 0 | 23 to 35 (misses) | 4 to 9 (misses) | 19 to 39 (misses) |
+| settling: change of e_r, e_f between two windows (project rows) | <= 1 ps | 0.14, 0.37 ps | 0.84, 0.43 ps | 0.20, 0.14 ps |
 | settling: change of duty between two windows (project row) | <= 0.2 pp | 0.002 pp | 0.007 pp | 0.002 pp |
 | start-up, worst self-biased stage to 10 mV | <= 1000 ns | 141 to 211 ns | 167 to 256 ns | 116 to 167 ns |
 | loop phase margin, worst stage | >= 60 deg | 83.2 deg | 71.9 deg | 89.4 deg |
-| additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.23 ps (misses) | 1.02 ps (misses) |
-| fourth harmonic below the doubled tone | (no row) | 23.5 to 36.4 dB | 23.9 to 30.5 dB | 21.0 to 38.0 dB |
-| alternate-edge errors \|e_r\|, \|e_f\| | (no row) | 3.2 to 7.9, 11.0 to 12.7 ps | 8.5 to 19.6, 14.4 to 21.0 ps | 8.5 to 18.1, 0.3 to 1.7 ps |
-| model duty against the whole doubler's (model) | <= 2 pp | 0.16 to 0.71 pp | 0.17 to 0.62 pp | 0.25 to 0.82 pp |
-| model duty, block run at 0.3 Vpp, 0.54 GHz (project row, model) | 44 to 56% | 50.3% | 48.9% | 50.5% |
-| fourth harmonic, worst of 200 model draws (stretch, model) | >= 20 dB | 19.0 dB (misses) | | |
+| additive jitter (stretch, .noise estimate) | <= 1 ps | 1.15 ps (misses) | 1.24 ps (misses) | 1.03 ps (misses) |
+| fourth harmonic below the doubled tone | (no row) | 26.4 to 37.1 dB | 20.5 to 24.1 dB | 24.3 to 35.8 dB |
+| alternate-edge errors \|e_r\|, \|e_f\| | (no row) | 0.6 to 7.7, 3.4 to 5.0 ps | 11.4 to 21.6, 0.8 to 8.5 ps | 1.6 to 6.6, 3.7 to 6.5 ps |
+| model duty against the whole doubler's (model) | <= 2 pp | 0.14 to 0.71 pp | 0.43 to 0.86 pp | 0.23 to 0.82 pp |
+| model duty, block run at 0.3 Vpp, 0.54 GHz (project row, model) | 44 to 56% | 49.8% | 47.7% | 49.7% |
+| fourth harmonic, worst of 200 model draws (stretch, model) | >= 20 dB | 19.9 dB (misses) | | |
 | self-test logic: failed checks of its bench around the model | 0 | 0 | | |
 | self-test logic: unknown outputs after the reset test (Icarus) | 0 | 0 | | |
 | self-test logic: detailed-route violations (OpenROAD, sky130_fd_sc_hd) | 0 | 0 | | |
@@ -64,13 +67,13 @@ Each doubler run starts at the sine's phase where the operating point agrees wit
 an .ic on the input stage's gate and the triangle, and runs 140 ns; the harmonic extractor reads two windows
 back to back over its last 30 ns and prints, beside the figures of the later one, the alternate-edge errors
 e_r (rising edges, the direct path) and e_f (falling edges, the comparator path) and their change between the
-windows. Over the 30 mismatch draws the windows agree within 0.09 and 0.36 ps. An 800 ns cold start
+windows. Over the 30 mismatch draws the windows agree within 0.05 and 0.34 ps. An 800 ns cold start
 (doc/coldstart.md, 0.3 Vpp, 0.66 GHz, extracted) reads the same duty within 0.03 pp and the same fin
-suppression within 0.17 dB at every corner (design notes 33). The start-up row simulates the self-biased
+suppression within 0.26 dB at every corner (design notes 33). The start-up row simulates the self-biased
 stages as schematic blocks with their loads (benches/startup.sp).
 The self-test's dead input leaves the input prescaler still, so its verdict is right, but the core turns the
 10 mVpp leak into a square and the output prescaler toggles (signoff/pending). The mismatch row read 21.7 dB
-(mean 32.5, least 26.4) on Magic's finger-by-finger netlist of the same layout (CI of 0793a13, 80 ns runs),
+(mean 32.5, least 26.4) on Magic's finger-by-finger netlist of that commit's layout (CI of 0793a13, 80 ns runs),
 whose 30 draws fall on other devices; 30 samples of this skewed dB figure place it only to a few dB (design
 notes 32).
 
@@ -83,7 +86,7 @@ doc/comparator-path.md the plan of the comparator path and direct path with what
 
 layout/insdbl_core.py draws the squarer, integrator, comparator and XOR with gdstk (its resistors and MIM
 capacitors from Magic's kit procedures) into build/gds/insdbl_core.gds; `make layout` runs it. The input
-stage and the two prescalers stay schematic. The core's area is 10051 um2, 0.0101 mm2 (sign-off
+stage and the two prescalers stay schematic. The core's area is 11510 um2, 0.0115 mm2 (sign-off
 figure insdbl_core.area_um2); the core of the 0.18 um doubler in "An L-Band CMOS Frequency Doubler using a
 Time-Delay Technique" (section II) took about 0.015 mm2.
 
@@ -122,13 +125,15 @@ drawn core: Magic and KLayout DRC, netgen LVS, the extracted core's duty row on 
 Each simulates its benches at tt, ss_cold and ff_hot (and 30 fixed-seed mismatch samples for the mismatch
 row) and holds each figure to the locked rows in signoff/*.limits.toml. signoff/insdbl_duty_crossings.toml
 holds the specification's duty row at two crossings where supply and temperature part from the process (fast
-devices at 1.62 V and -40 C, slow ones at 1.98 V and 85 C), on the same doubler bench. The model's, the logic's and the
+devices at 1.62 V and -40 C, slow ones at 1.98 V and 85 C), and signoff/insdbl_fin_crossings.toml the
+input-frequency suppression and duty rows at three more (tt and ss devices at 1.62 V and 85 C, ss at 1.98 V
+and -40 C, on 200 ns runs), on the same doubler bench. The model's, the logic's and the
 flow's benches are command benches in signoff/insdbl.toml. Four planted faults, each a patch in
 tests/faults/ applied to a copy, must each break a passing row: a decimal slip in the input stage's coupling
 capacitor (the start-up row), the squarer's direct-path driver a decimal place too narrow (the model's own
 duty, through the block runs of the copy's redrawn core), the pass window's lower bound off by one (the
-logic bench) and the load mirror's gate strapped to the wrong drain in the layout (LVS). The second reads 38.5
-and 40.7% at tt and ff_hot, but at ss_cold it stops the copy's doubling in the block run, which then gives no
+logic bench) and the load mirror's gate strapped to the wrong drain in the layout (LVS). The second reads 40.4
+and 42.4% at tt and ff_hot, but at ss_cold it stops the copy's doubling in the block run, which then gives no
 value, so the fault check does not count it caught; it stands in signoff/pending. Only the last line
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
 

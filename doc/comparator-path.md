@@ -178,3 +178,9 @@ fits are a guide to the kind of stage, not a proof: they lump the passives with 
 carry high and low passives here, and a linear fit says nothing of how the two paths curve between its
 points. The duty is judged at every crossing on the extracted core (doc/crossings.md). The capacitors' size
 sets the mean duty; the front splitter sets the rising edges' offset.
+
+The four capacitors cost about 0.3 mW each at 0.66 GHz (C VDD^2 f), and with the stages' crowbar current on
+their slow edges and the front splitter the macro draws 7.1 to 7.4 mW at tt and 0.6 GHz, against 6.1 to 6.5
+mW with one chain (doubler bench, extracted; signoff run on b8d046e and the clean-clone CI of 3c98b2a). Each
+chain's slow edges still meet a receiving stage's trip point and current mismatch, so the two chains'
+mismatch enters e_r; the mismatch row's 30 draws measure it (20.9 dB, least draw 29.1 dB).

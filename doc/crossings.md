@@ -10,8 +10,10 @@ the transistors.
 
 Two sets of crossings are run, both defined in benches/crossings.toml, which copies the benches and cells of
 signoff/insdbl.toml and some of the specification's rows for reading. It does not include the locked limits
-file, whose corners would add to these, and CI does not run it (signoff/insdbl_duty_crossings.toml, which CI
-does run, holds the duty row at two of the twelve crossings below).
+file, whose corners would add to these, and CI does not run it. CI does run two configurations that hold rows
+at some of these crossings: signoff/insdbl_duty_crossings.toml the duty row at ff_low_cold and ss_high_hot, and
+signoff/insdbl_fin_crossings.toml the input-frequency suppression and duty rows at tt_low_hot, ss_low_hot and
+ss_high_cold.
 
 - The twelve crossings of 1.62 and 1.98 V with -40 and 85 C, for tt devices with typical passives, ss with high
   and ff with low ones, as the locked corners pair them. ss_low_cold is the locked ss_cold and ff_high_hot the
@@ -35,100 +37,112 @@ Figures in bold with "(miss)" miss a row of the specification or a block's budge
 
 ## Doubler on the extracted core
 
-`signoff sim benches/crossings.toml doubler -j 8 --corner CROSSINGS --at vin_pp=0.3,1.2 --at fin=5.4e8,6.6e8`,
-the doubler bench of signoff/insdbl.toml (140 ns from its .ic, the harmonic extractor over two windows at the
-end) on the drawn core's extracted netlist. "Before" is the circuit of commit 61aec8c, whose direct path was
-six standard-Vt inverters; "after" is the direct path of two capacitively loaded lvt-mix stages
-(doc/comparator-path.md, design notes 41). Both were run once, outside CI, on 2026-12-25, before with the
-same corners under shorter names in a scratch copy of the configuration. The rows are 44 to 56% duty and at
-least 25 dB of input-frequency suppression.
+`signoff sim benches/crossings.toml doubler -j 8 --corner CROSSINGS --at vin_pp=0.3,1.2 --at fin=5.4e8,6.6e8
+--at tstop=2e-7`, the doubler bench of signoff/insdbl.toml run 200 ns from its .ic, with the harmonic extractor
+over two windows in its last 30 ns, on the drawn core's extracted netlist. At 140 ns the comparator path's e_f
+is still moving at some crossings (by up to 7.3 ps between the two windows at ss_low_hot), and by 200 ns the
+windows agree within 0.34 ps in e_r, 0.28 ps in e_f and 0.01 pp in duty at every case below.
+
+"Before" is commit 14a06be, whose direct path was one chain of two capacitively loaded lvt-mix stages with the
+splitter at its end; "after" is b8d046e, the splitter in front and a chain for each of its outputs
+(doc/comparator-path.md, design notes 42). Both were run once, outside CI, on 2026-12-25. The rows are 44 to
+56% duty and at least 25 dB of input-frequency suppression.
 
 | crossing | duty (%), before / after: 0.3 Vpp, 0.54 GHz | 1.2 Vpp, 0.54 GHz | 0.3 Vpp, 0.66 GHz | 1.2 Vpp, 0.66 GHz |
 |---|---|---|---|---|
-| tt_low_cold | 44.0 / 48.8 | 44.1 / 48.9 | 45.3 / 51.3 | 45.5 / 51.5 |
-| tt_low_hot | 50.0 / 49.0 | 50.1 / 49.2 | 52.2 / 51.0 | 52.4 / 51.2 |
-| tt_high_cold | 47.9 / 48.5 | 47.9 / 48.5 | 50.2 / 51.0 | 50.3 / 51.1 |
-| tt_high_hot | 52.5 / 50.4 | 52.5 / 50.5 | 55.6 / 53.2 | 55.7 / 53.3 |
-| ss_low_cold | 47.5 / 48.2 | 47.7 / 48.4 | 48.8 / 50.0 | 49.1 / 50.3 |
-| ss_low_hot | 53.2 / 46.8 | 53.3 / 46.9 | 55.2 / 47.7 | 55.3 / 47.8 |
-| ss_high_cold | 51.3 / 47.5 | 51.4 / 47.6 | 53.9 / 49.3 | 54.0 / 49.4 |
-| ss_high_hot | **56.2 (miss)** / 49.3 | **56.2 (miss)** / 49.4 | **59.4 (miss)** / 51.1 | **59.6 (miss)** / 51.2 |
-| ff_low_cold | **40.6 (miss)** / 47.8 | **40.8 (miss)** / 47.9 | **42.1 (miss)** / 50.8 | **42.2 (miss)** / 51.0 |
-| ff_low_hot | 46.3 / 49.0 | 46.4 / 49.2 | 48.7 / 52.0 | 48.8 / 52.2 |
-| ff_high_cold | 44.0 / 47.5 | 44.0 / 47.6 | 46.2 / 50.6 | 46.2 / 50.7 |
-| ff_high_hot | 48.2 / 49.7 | 48.3 / 49.8 | 51.2 / 53.0 | 51.3 / 53.1 |
+| tt_low_cold | 48.8 / 46.7 | 48.9 / 46.8 | 51.3 / 48.8 | 51.5 / 49.0 |
+| tt_low_hot | 49.0 / 48.9 | 49.2 / 49.0 | 51.0 / 50.8 | 51.2 / 50.9 |
+| tt_high_cold | 48.5 / 47.7 | 48.5 / 47.8 | 51.0 / 50.0 | 51.1 / 50.1 |
+| tt_high_hot | 50.4 / 50.6 | 50.5 / 50.6 | 53.2 / 53.3 | 53.3 / 53.4 |
+| ss_low_cold | 48.2 / 47.2 | 48.4 / 47.4 | 50.1 / 48.3 | 50.3 / 48.5 |
+| ss_low_hot | 46.8 / 48.3 | 46.9 / 48.4 | 47.7 / 48.8 | 47.8 / 48.9 |
+| ss_high_cold | 47.5 / 47.7 | 47.6 / 47.7 | 49.3 / 49.5 | 49.4 / 49.6 |
+| ss_high_hot | 49.3 / 50.7 | 49.4 / 50.8 | 51.1 / 52.7 | 51.2 / 52.8 |
+| ff_low_cold | 47.8 / 45.2 | 47.9 / 45.3 | 50.8 / 47.6 | 51.0 / 47.8 |
+| ff_low_hot | 49.0 / 47.7 | 49.2 / 47.9 | 52.0 / 50.5 | 52.2 / 50.6 |
+| ff_high_cold | 47.5 / 46.2 | 47.6 / 46.2 | 50.6 / 48.9 | 50.7 / 48.9 |
+| ff_high_hot | 49.7 / 48.9 | 49.8 / 49.0 | 53.0 / 52.1 | 53.1 / 52.2 |
+| ss_hot_low | 47.0 / 47.5 | 47.2 / 47.7 | 48.4 / 48.5 | 48.6 / 48.7 |
+| ff_hot_low | 50.5 / 49.9 | 50.6 / 50.0 | 53.0 / 52.3 | 53.2 / 52.4 |
+| ff_cold_high | 49.6 / 48.7 | 49.7 / 48.7 | 52.3 / 51.1 | 52.4 / 51.2 |
+| ss_rc_low | 46.8 / 45.9 | 46.9 / 46.0 | 49.5 / 48.5 | 49.7 / 48.6 |
+| ff_rc_high | 51.7 / 51.5 | 51.8 / 51.5 | 54.2 / 53.9 | 54.4 / 54.0 |
 
 | crossing | input-frequency suppression (dB), before / after: 0.3 Vpp, 0.54 GHz | 1.2 Vpp, 0.54 GHz | 0.3 Vpp, 0.66 GHz | 1.2 Vpp, 0.66 GHz |
 |---|---|---|---|---|
-| tt_low_cold | 26.8 / 27.6 | 28.5 / 28.4 | **23.1 (miss)** / **24.1 (miss)** | 26.8 / 26.4 |
-| tt_low_hot | 25.9 / **24.2 (miss)** | 26.0 / 26.0 | 26.2 / **23.3 (miss)** | 26.7 / 27.7 |
-| tt_high_cold | 37.0 / 34.3 | 32.3 / 30.5 | 40.8 / 35.7 | 33.0 / 30.3 |
-| tt_high_hot | 40.3 / 36.7 | 36.1 / 42.2 | 42.7 / 33.1 | 34.7 / 42.9 |
-| ss_low_cold | 27.4 / 27.9 | 29.2 / 27.9 | **23.1 (miss)** / **24.2 (miss)** | 28.3 / 27.2 |
-| ss_low_hot | 27.7 / 25.5 | **24.8 (miss)** / 27.4 | 31.5 / **24.9 (miss)** | **24.8 (miss)** / 34.5 |
-| ss_high_cold | 29.9 / 26.6 | 27.4 / **24.7 (miss)** | 32.2 / 27.7 | 26.4 / **23.7 (miss)** |
-| ss_high_hot | 31.2 / 41.6 | 29.3 / 37.7 | 34.8 / 40.6 | 28.1 / 38.5 |
-| ff_low_cold | **24.9 (miss)** / 26.6 | 27.7 / 29.0 | **22.6 (miss)** / **24.5 (miss)** | 26.0 / 27.1 |
-| ff_low_hot | **24.5 (miss)** / **23.7 (miss)** | 26.7 / 26.1 | **23.7 (miss)** / **22.8 (miss)** | 27.2 / 26.6 |
-| ff_high_cold | 33.5 / 34.0 | 33.8 / 33.4 | 35.2 / 36.8 | 38.8 / 37.7 |
-| ff_high_hot | 34.5 / 30.1 | 48.9 / 36.5 | 33.5 / 28.8 | 46.7 / 34.6 |
+| tt_low_cold | 27.5 / 32.0 | 28.5 / 34.1 | **24.1 (miss)** / 27.1 | 26.5 / 32.7 |
+| tt_low_hot | **23.9 (miss)** / 26.7 | 26.0 / 29.4 | **23.2 (miss)** / 26.3 | 27.7 / 33.8 |
+| tt_high_cold | 34.1 / 30.3 | 30.8 / 28.4 | 35.7 / 31.4 | 30.9 / 28.6 |
+| tt_high_hot | 36.5 / 44.2 | 42.4 / 37.2 | 33.1 / 44.1 | 43.0 / 35.0 |
+| ss_low_cold | 28.0 / 32.4 | 28.6 / 34.1 | **24.3 (miss)** / 26.0 | 28.0 / 34.0 |
+| ss_low_hot | **24.4 (miss)** / 27.8 | 27.4 / 32.7 | **24.4 (miss)** / 27.9 | 34.4 / 41.5 |
+| ss_high_cold | 26.4 / 26.9 | 25.2 / 25.8 | 27.7 / 29.0 | **24.3 (miss)** / 25.4 |
+| ss_high_hot | 40.0 / 37.0 | 37.6 / 33.7 | 40.3 / 37.5 | 38.8 / 30.7 |
+| ff_low_cold | 26.6 / 30.1 | 28.9 / 34.2 | **24.5 (miss)** / 27.6 | 27.1 / 31.9 |
+| ff_low_hot | **23.7 (miss)** / 26.5 | 26.2 / 29.7 | **22.7 (miss)** / 25.9 | 26.6 / 31.3 |
+| ff_high_cold | 34.0 / 30.9 | 33.4 / 28.4 | 36.8 / 32.6 | 37.7 / 29.7 |
+| ff_high_hot | 30.1 / 39.4 | 36.9 / 35.8 | 28.8 / 40.9 | 34.8 / 35.9 |
+| ss_hot_low | **23.8 (miss)** / 27.0 | 26.5 / 31.1 | **23.4 (miss)** / 26.9 | 29.8 / 37.7 |
+| ff_hot_low | **24.0 (miss)** / 26.8 | 26.4 / 29.9 | **23.3 (miss)** / 26.6 | 27.7 / 33.3 |
+| ff_cold_high | 34.8 / 31.6 | 34.0 / 29.0 | 38.4 / 33.5 | 38.0 / 30.2 |
+| ss_rc_low | 32.7 / 39.3 | 31.3 / 32.9 | 29.2 / 36.8 | 29.5 / 31.4 |
+| ff_rc_high | 31.5 / 39.1 | 36.6 / 44.6 | 30.2 / 38.0 | 35.7 / 41.0 |
 
 | crossing | \|e_r\| (ps), before / after: 0.3 Vpp, 0.54 GHz | 1.2 Vpp, 0.54 GHz | 0.3 Vpp, 0.66 GHz | 1.2 Vpp, 0.66 GHz |
 |---|---|---|---|---|
-| tt_low_cold | 8.5 / 7.2 | 3.6 / 5.1 | 17.3 / 15.6 | 2.8 / 4.9 |
-| tt_low_hot | 4.8 / 19.4 | 7.5 / 6.9 | 8.4 / 23.3 | 10.2 / 4.2 |
-| tt_high_cold | 6.2 / 9.9 | 12.6 / 16.3 | 4.3 / 7.9 | 10.7 / 14.6 |
-| tt_high_hot | 3.8 / 7.6 | 8.3 / 2.7 | 0.8 / 10.1 | 8.0 / 2.7 |
-| ss_low_cold | 12.2 / 8.5 | 12.6 / 16.7 | 22.7 / 19.6 | 10.4 / 14.9 |
-| ss_low_hot | 4.0 / 16.9 | 20.8 / 0.3 | 0.3 / 23.4 | 23.1 / 0.1 |
-| ss_high_cold | 18.6 / 27.2 | 24.8 / 33.6 | 11.0 / 19.6 | 22.4 / 31.0 |
-| ss_high_hot | 14.3 / 1.9 | 18.2 / 6.0 | 8.2 / 4.2 | 17.9 / 5.6 |
-| ff_low_cold | 18.1 / 15.5 | 6.6 / 3.9 | 19.9 / 17.3 | 5.6 / 2.9 |
-| ff_low_hot | 18.4 / 25.9 | 6.3 / 13.4 | 19.2 / 26.6 | 2.8 / 9.9 |
-| ff_high_cold | 8.0 / 5.6 | 2.7 / 5.0 | 7.2 / 4.6 | 0.9 / 3.3 |
-| ff_high_hot | 10.8 / 18.1 | 1.8 / 8.5 | 9.9 / 17.2 | 2.0 / 8.7 |
+| tt_low_cold | 7.2 / 6.4 | 4.5 / 5.2 | 15.6 / 14.7 | 4.2 / 4.6 |
+| tt_low_hot | 19.4 / 15.0 | 5.9 / 1.9 | 23.3 / 18.1 | 3.7 / 0.9 |
+| tt_high_cold | 9.9 / 12.0 | 15.5 / 17.8 | 7.9 / 10.1 | 13.6 / 15.8 |
+| tt_high_hot | 7.6 / 3.2 | 2.3 / 7.9 | 10.1 / 0.7 | 2.6 / 7.9 |
+| ss_low_cold | 8.5 / 11.4 | 14.8 / 11.5 | 19.6 / 21.6 | 12.8 / 9.6 |
+| ss_low_hot | 16.9 / 14.6 | 1.0 / 2.7 | 23.3 / 17.9 | 0.4 / 4.0 |
+| ss_high_cold | 27.3 / 23.2 | 31.7 / 27.4 | 19.6 / 15.5 | 28.9 / 24.8 |
+| ss_high_hot | 1.9 / 8.3 | 6.1 / 12.0 | 4.2 / 2.5 | 5.3 / 12.0 |
+| ff_low_cold | 15.5 / 11.2 | 3.8 / 0.2 | 17.3 / 12.9 | 2.9 / 1.2 |
+| ff_low_hot | 25.9 / 17.9 | 12.5 / 4.9 | 26.7 / 18.4 | 9.3 / 1.5 |
+| ff_high_cold | 5.6 / 2.3 | 4.9 / 12.7 | 4.7 / 3.4 | 3.0 / 10.7 |
+| ff_high_hot | 18.1 / 2.5 | 8.2 / 6.9 | 17.2 / 1.6 | 8.5 / 6.3 |
+| ss_hot_low | 17.7 / 14.7 | 0.1 / 2.7 | 22.8 / 17.6 | 0.2 / 4.1 |
+| ff_hot_low | 25.3 / 17.8 | 12.2 / 5.2 | 26.2 / 18.3 | 9.0 / 1.6 |
+| ff_cold_high | 4.6 / 2.6 | 5.9 / 13.0 | 3.8 / 3.5 | 4.1 / 11.3 |
+| ss_rc_low | 2.6 / 4.9 | 11.2 / 13.2 | 5.8 / 3.2 | 10.4 / 12.7 |
+| ff_rc_high | 13.1 / 5.9 | 3.7 / 2.9 | 12.7 / 5.5 | 2.9 / 3.8 |
 
 | crossing | \|e_f\| (ps), before / after: 0.3 Vpp, 0.54 GHz | 1.2 Vpp, 0.54 GHz | 0.3 Vpp, 0.66 GHz | 1.2 Vpp, 0.66 GHz |
 |---|---|---|---|---|
-| tt_low_cold | 23.0 / 22.9 | 21.7 / 21.6 | 25.0 / 25.3 | 21.5 / 21.9 |
-| tt_low_hot | 29.0 / 29.1 | 28.0 / 28.1 | 22.0 / 22.5 | 18.5 / 18.9 |
-| tt_high_cold | 5.0 / 5.1 | 5.5 / 5.5 | 0.9 / 0.9 | 0.9 / 1.1 |
-| tt_high_hot | 4.1 / 4.1 | 3.6 / 3.5 | 3.3 / 3.2 | 2.2 / 2.3 |
-| ss_low_cold | 20.4 / 21.0 | 16.7 / 17.3 | 22.5 / 20.9 | 15.2 / 14.4 |
-| ss_low_hot | 23.0 / 23.7 | 23.9 / 24.5 | 12.2 / 10.6 | 10.3 / 8.8 |
-| ss_high_cold | 0.8 / 0.8 | 1.5 / 1.6 | 2.8 / 2.9 | 2.5 / 2.5 |
-| ss_high_hot | 4.6 / 4.6 | 4.9 / 4.9 | 0.5 / 0.7 | 0.6 / 0.3 |
-| ff_low_cold | 21.2 / 21.1 | 20.1 / 20.0 | 22.8 / 22.6 | 20.9 / 20.8 |
-| ff_low_hot | 26.5 / 26.4 | 25.1 / 25.0 | 22.9 / 23.0 | 20.2 / 20.3 |
-| ff_high_cold | 10.5 / 10.6 | 11.0 / 11.0 | 4.9 / 5.0 | 5.3 / 5.3 |
-| ff_high_hot | 0.3 / 0.3 | 1.1 / 1.1 | 1.7 / 1.7 | 0.8 / 0.9 |
+| tt_low_cold | 23.0 / 12.4 | 21.5 / 10.8 | 25.3 / 14.1 | 21.7 / 10.3 |
+| tt_low_hot | 30.5 / 21.7 | 28.3 / 19.6 | 23.2 / 14.1 | 19.1 / 9.7 |
+| tt_high_cold | 5.7 / 12.2 | 6.0 / 12.3 | 1.2 / 7.7 | 1.6 / 7.9 |
+| tt_high_hot | 4.3 / 1.7 | 3.7 / 2.2 | 3.4 / 2.8 | 2.3 / 3.9 |
+| ss_low_cold | 20.8 / 6.9 | 16.7 / 2.6 | 20.8 / 8.4 | 13.8 / 0.3 |
+| ss_low_hot | 28.6 / 17.5 | 24.6 / 13.4 | 14.0 / 5.2 | 8.9 / 0.3 |
+| ss_high_cold | 3.2 / 10.7 | 2.9 / 10.4 | 1.7 / 6.0 | 1.3 / 6.5 |
+| ss_high_hot | 5.6 / 1.5 | 5.0 / 2.1 | 1.4 / 5.8 | 0.4 / 7.8 |
+| ff_low_cold | 21.2 / 12.5 | 20.1 / 11.4 | 22.7 / 13.9 | 20.8 / 12.1 |
+| ff_low_hot | 26.6 / 19.4 | 25.2 / 18.0 | 23.1 / 15.4 | 20.4 / 12.9 |
+| ff_high_cold | 10.7 / 16.1 | 11.1 / 16.6 | 5.0 / 10.4 | 5.5 / 11.0 |
+| ff_high_hot | 0.3 / 5.7 | 0.9 / 6.3 | 1.7 / 3.7 | 0.9 / 4.6 |
+| ss_hot_low | 31.0 / 19.9 | 27.3 / 16.2 | 20.4 / 10.8 | 15.1 / 5.0 |
+| ff_hot_low | 26.8 / 19.5 | 25.0 / 17.7 | 21.2 / 13.3 | 18.0 / 10.2 |
+| ff_cold_high | 9.6 / 15.0 | 9.9 / 15.5 | 4.1 / 9.6 | 4.6 / 10.0 |
+| ss_rc_low | 13.5 / 4.9 | 12.4 / 3.8 | 15.2 / 5.9 | 12.2 / 2.9 |
+| ff_rc_high | 9.0 / 2.5 | 8.0 / 1.7 | 8.9 / 2.5 | 7.6 / 1.2 |
 
-Over the twelve crossings and four input extremes the duty ran 40.6 to 59.6% before, with eight cases outside
-the row (ff_low_cold at every input, ss_high_hot at every input), and runs 46.8 to 53.3% after. The direct path
-now follows the comparator's process and temperature terms as well as its supply term; the spread that is
-left is mostly the input frequency's own (about 2.5 points from 0.54 to 0.66 GHz at each crossing).
+Over the seventeen crossings and four input extremes the input-frequency suppression missed its row in 14
+cases before (22.7 dB the least, at ff_low_hot, 0.3 Vpp, 0.66 GHz) and in none after (25.4 dB the least, at
+ss_high_cold, 1.2 Vpp, 0.66 GHz). The duty runs 45.2 to 54.0% after against 46.8 to 54.4% before.
 
-The input-frequency suppression misses at ten cases after, against eight before. Its misses come from the
-spacing of alternate edges: e_f (the comparator path) is the same before and after within 1.6 ps, and e_r (the
-direct path, with the squared input's own duty error) moved by up to 23 ps either way. It got better at
-ss_low_cold (the locked ss_cold: 23.1 to 24.2 dB at 0.3 Vpp, 0.66 GHz), ff_low_cold and ss_high_hot, and worse
-at tt_low_hot (26.2 to 23.3 dB), ss_high_cold at 1.2 Vpp (26.4 to 23.7 dB) and ss_low_hot at 0.3 Vpp, 0.66 GHz
-(31.5 to 24.9 dB), where the direct path's two edges now part by more than the squared input's error did with
-six inverters. The alternate-edge work (signoff/pending, fin_suppression) is the next step for both paths.
-
-The five other crossings, after only:
-
-| crossing | duty (%), 0.3 Vpp, 0.54 GHz | 1.2 Vpp, 0.54 GHz | 0.3 Vpp, 0.66 GHz | 1.2 Vpp, 0.66 GHz | input-frequency suppression (dB), same order | \|e_r\|, \|e_f\| worst (ps) |
-|---|---|---|---|---|---|---|
-| ss_hot_low | 47.0 | 47.2 | 48.4 | 48.6 | **23.9 (miss)**, 26.5, **23.5 (miss)**, 29.8 | 22.8, 30.4 |
-| ff_hot_low | 50.5 | 50.6 | 53.0 | 53.2 | **24.4 (miss)**, 26.3, **23.5 (miss)**, 27.6 | 26.2, 24.6 |
-| ff_cold_high | 49.6 | 49.7 | 52.3 | 52.4 | 35.6, 34.0, 38.8, 37.8 | 6.5, 9.6 |
-| ss_rc_low | 46.8 | 46.9 | 49.5 | 49.7 | 32.7, 31.2, 29.2, 29.4 | 11.4, 15.2 |
-| ff_rc_high | 51.7 | 51.8 | 54.2 | 54.4 | 32.0, 36.5, 30.6, 35.7 | 13.1, 7.9 |
-
-The duty miss that the schematic showed at ss_rc_low before (43.85% at 0.54 GHz, section Doubler, schematic,
-below) is gone: with low passives the direct path's capacitors are small too, and the path is faster where the
-integrator's T/16RC term is largest.
+Both edge errors moved. With the splitter in front, e_r is the squared input's duty error plus the front
+splitter's offset, which runs -12 to -2 ps over the crossings (e_r before carried the end splitter's 10 to 26
+ps on the chain's slow ramps and the stages' rise-fall difference as well). e_f fell at most crossings
+(tt_low_cold 25.3 to 14.1 ps, ss_low_cold 20.8 to 8.4 ps, tt_low_hot 30.5 to 21.7 ps) with the redrawn XOR
+block, which changed the wiring of the transmission-gate XOR's data inputs and of the cmp splitter's
+neighbours. Which change moved e_f was not isolated by a run of its own. The suppression fell at the crossings where the
+squared input's error is most positive and e_f was small, such as tt_high_cold (35.7 to 31.4 dB at 0.3 Vpp,
+0.66 GHz) and ff_high_cold (37.7 to 29.7 dB at 1.2 Vpp, 0.66 GHz), where the front splitter's negative offset
+now adds to a negative squared-input error at 0.3 Vpp or leaves the positive one at 1.2 Vpp; each stays at
+least 28.4 dB. The duty fell most at ff_low_cold, by up to 3.2 points to 45.2% at 0.3 Vpp and 0.54 GHz, which
+is inside its row.
 
 ## Blocks at the five crossings, schematic
 

@@ -4,8 +4,8 @@ insdbl doubles a 0.54 to 0.66 GHz LO sine into a 1.08 to 1.32 GHz rail-to-rail s
 of a sub-GHz/L-band transceiver. It is a hard macro on SKY130 at 1.8 V. The input is AC-coupled inside the
 macro and squared, an RC integrator turns the square into a triangle, and a comparator fires where the
 triangle crosses its own mean, a quarter period after each edge. A transmission-gate XOR of the comparator
-with a matched-delay direct path (two lvt-mix stages, each slewing into a MIM capacitor) gives two output
-pulses per input period. The output duty cycle sets
+with a matched-delay direct path (a splitter, then for each of its outputs two lvt-mix stages slewing into MIM
+capacitors) gives two output pulses per input period. The output duty cycle sets
 the fourth-harmonic spur, and the spacing of alternate pulses sets the input-frequency spur.
 
 A self-test for a production tester is built in. It needs only slow digital pins and a 20 MHz tester clock,
@@ -47,24 +47,25 @@ the schematic), **model** (the real-number SystemVerilog model with its paramete
 extracted core) or **logic** (the self-test's RTL, or its routed netlist). A range is over the input extremes
 (0.3 and 1.2 Vpp at 0.54 and 0.66 GHz) unless the row names one condition.
 
-Transistor figures come from `signoff run` in the clean-clone CI of commit 3c98b2a; the model's records
-from `make records` at commit ed558ec.
+Transistor figures come from `signoff run` on commit b8d046e (the clean-clone CI of the head repeats the same
+simulations); the model's records from `make records` at commit 17810d8.
 
 | figure | condition | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|---|
 | output rising edges per input period | | 1.99 to 2.01 | 2 | 2 | 2 | extracted |
-| output duty cycle | mean over output periods, untrimmed | 44 to 56% | 49.6 to 52.4% | 48.2 to 50.3% | 49.7 to 53.1% | extracted |
-| output duty cycle where supply and temperature part from the process | ff, low passives, 1.62 V, -40 C; ss, high passives, 1.98 V, 85 C | 44 to 56% | 47.8 to 51.0% (ff); 49.3 to 51.2% (ss) | | | extracted |
-| input-frequency suppression | | >= 25 dB | 30.3 to 33.9 dB | 24.2 to 27.9 dB (misses at 0.3 Vpp, 0.66 GHz; also misses at 1.62 V with tt and ff devices at -40 and 85 C and ss at 85 C, and at 1.98 V with ss at -40 C and 1.2 Vpp, doc/crossings.md) | 28.8 to 36.5 dB | extracted |
-| input-frequency suppression, mean - 3 sigma | 30 mismatch draws, 0.3 Vpp, 0.66 GHz | >= 20 dB | 21.2 dB (mean 30.3, least 26.1) | | | extracted |
-| fourth input harmonic below the doubled tone | | | 23.5 to 36.4 dB | 23.9 to 30.5 dB | 21.0 to 38.0 dB | extracted |
-| fourth input harmonic, worst of 200 draws | tt, the four input extremes | >= 20 dB (stretch) | 19.0 dB (misses) | | | model |
-| alternate-edge errors \|e_r\|, \|e_f\| | | | 3.2 to 7.9, 11.0 to 12.7 ps | 8.5 to 19.6, 14.4 to 21.0 ps | 8.5 to 18.1, 0.3 to 1.7 ps | extracted |
-| duty over 0.54 to 0.66 GHz in 5 MHz steps | 0.3 and 1.2 Vpp | 44 to 56% | 50.3 to 52.6% | 48.9 to 50.5% | 50.5 to 53.4% | model |
-| input-frequency suppression over 0.54 to 0.66 GHz | 0.3 and 1.2 Vpp | >= 25 dB | 31.8 to 33.8 dB | 24.1 to 28.8 dB (misses at 1.2 Vpp from 0.605 GHz) | 28.9 to 36.5 dB | model |
-| model duty against the whole doubler's | the four input extremes | <= 2 pp | 0.16 to 0.71 pp | 0.17 to 0.62 pp | 0.25 to 0.82 pp | model against extracted |
-| supply power | 0.6 GHz in, test logic idle | <= 9 mW | 6.1 to 6.5 mW | | | extracted |
-| additive jitter, rms | 0.3 Vpp, 0.54 GHz, a .noise estimate | <= 1 ps (stretch) | 1.15 ps (misses) | 1.23 ps (misses) | 1.02 ps (misses) | extracted |
+| output duty cycle | mean over output periods, untrimmed | 44 to 56% | 49.1 to 51.8% | 47.2 to 48.5% | 48.9 to 52.2% | extracted |
+| output duty cycle where supply and temperature part from the process | ff, low passives, 1.62 V, -40 C; ss, high passives, 1.98 V, 85 C | 44 to 56% | 45.1 to 47.8% (ff); 50.7 to 52.9% (ss) | | | extracted |
+| input-frequency suppression | | >= 25 dB | 35.0 to 42.1 dB | 26.0 to 32.8 dB | 35.9 to 40.9 dB | extracted |
+| input-frequency suppression where supply and temperature part from the process | tt, 1.62 V, 85 C; ss, high passives, 1.62 V, 85 C and 1.98 V, -40 C | >= 25 dB | 26.3 to 33.8 dB (tt); 27.8 to 41.5 dB (ss, 85 C); 25.4 to 29.0 dB (ss, -40 C) | | | extracted |
+| input-frequency suppression, mean - 3 sigma | 30 mismatch draws, 0.3 Vpp, 0.66 GHz | >= 20 dB | 20.9 dB (mean 36.9, least 29.1) | | | extracted |
+| fourth input harmonic below the doubled tone | | | 26.4 to 37.1 dB | 20.5 to 24.1 dB | 24.3 to 35.8 dB | extracted |
+| fourth input harmonic, worst of 200 draws | tt, the four input extremes | >= 20 dB (stretch) | 19.9 dB (misses) | | | model |
+| alternate-edge errors \|e_r\|, \|e_f\| | | | 0.6 to 7.7, 3.4 to 5.0 ps | 11.4 to 21.6, 0.8 to 8.5 ps | 1.6 to 6.6, 3.7 to 6.5 ps | extracted |
+| duty over 0.54 to 0.66 GHz in 5 MHz steps | 0.3 and 1.2 Vpp | 44 to 56% | 49.7 to 51.9% | 47.7 to 49.1% | 49.7 to 52.4% | model |
+| input-frequency suppression over 0.54 to 0.66 GHz | 0.3 and 1.2 Vpp | >= 25 dB | 34.8 to 42.5 dB | 29.0 to 31.3 dB | 34.9 to 40.6 dB | model |
+| model duty against the whole doubler's | the four input extremes | <= 2 pp | 0.14 to 0.71 pp | 0.43 to 0.86 pp | 0.23 to 0.82 pp | model against extracted |
+| supply power | 0.6 GHz in, test logic idle | <= 9 mW | 7.1 to 7.4 mW | | | extracted |
+| additive jitter, rms | 0.3 Vpp, 0.54 GHz, a .noise estimate | <= 1 ps (stretch) | 1.15 ps (misses) | 1.24 ps (misses) | 1.03 ps (misses) | extracted |
 | start-up, supply at 90% to every bias within 10 mV | sine on | <= 1000 ns | 141 to 211 ns | 167 to 256 ns | 116 to 167 ns | schematic |
 | phase margin, worst self-biased stage | | >= 60 deg | 83.2 deg | 71.9 deg | 89.4 deg | extracted |
 | self-test verdict | working, dead input, output stuck low, stuck high | right | right | right | right | extracted with logic |
@@ -73,11 +74,10 @@ from `make records` at commit ed558ec.
 | outputs unknown after the reset test | Icarus | 0 | 0 | | | logic |
 | route violations, worst slack at slow / fast | sky130_fd_sc_hd, 5% derate | 0, >= 0 ns | 0, 0.437 / 0.159 ns | | | logic |
 
-The input-frequency suppression misses its 25 dB at ss_cold with the smallest input at the highest
-frequency. It also misses, by up to 2.2 dB, at 1.62 V with tt devices at -40 and 85 C, with ff devices at -40
-and 85 C and with ss devices at 85 C, and at 1.98 V with ss devices at -40 C and 1.2 Vpp (doc/crossings.md,
-extracted, outside CI). Each miss comes from the spacing of alternate output pulses, and the row stands open in
-the project (signoff/pending).
+The input-frequency suppression holds at the three corners and, outside CI, at every crossing of 1.62 and
+1.98 V with -40 and 85 C and five more (doc/crossings.md, extracted). Its least, 25.4 dB, is with slow
+devices and high passives at 1.98 V, -40 C, 1.2 Vpp and 0.66 GHz, where the squared input's duty error is
+largest; that error passes straight into the spacing of alternate output pulses.
 
 ## Curves
 
@@ -94,8 +94,8 @@ follows the duty, and the odd harmonics follow the spacing of alternate pulses:
 
 ![Model output spectrum](model_spectrum.png)
 
-The drawn core (squarer, integrator, comparator and XOR), 10051 um2 (sign-off figure insdbl_core.area_um2,
-CI of 3c98b2a; picture by layout/plot.py):
+The drawn core (squarer, integrator, comparator and XOR), 11510 um2 (sign-off figure insdbl_core.area_um2,
+signoff run on commit b8d046e; picture by layout/plot.py):
 
 ![The drawn core](insdbl_core_layout.png)
 

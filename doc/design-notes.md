@@ -567,3 +567,48 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   figures, and on 60 ns runs of the same bench (benches/doubler.sp takes its length from .param tstop,
   which the configuration's corners set) it reads within 0.05 pp of the 140 ns runs at both corners and
   all four input extremes, in 1.2 core-minutes: cf54b8c then 9967f5c read 51.0 against 78.2 (0.65).
+
+## 42. The direct path's alternate rising edges parted where supply and temperature part from the process
+- Seen: signoff/insdbl_fin_crossings.toml on the circuit of abbe98e (doubler bench, extracted core, 200 ns):
+  the input-frequency suppression 23.9 and 23.2 dB with tt devices at 1.62 V and 85 C, 0.3 Vpp; 24.4 dB with
+  ss devices and high passives at 1.62 V and 85 C, 0.3 Vpp; 24.3 dB with ss at 1.98 V and -40 C, 1.2 Vpp,
+  0.66 GHz. Over the seventeen crossings, 14 of 68 cases missed 25 dB.
+- Cause: a copy of the doubler bench saving sq_dir, l1, dd, dt, db and cmp on the extracted core. e_r is the
+  squared input's duty error on sq_dir, plus the two stages' rise-fall difference (-7 to +7 ps over the
+  crossings, +7.3 at ss 1.98 V -40 C), plus the dd splitter's skew, plus about 7 ps from the XOR and buffer.
+  The splitter met dd's 150 to 240 ps ramp, on which its true side (an inverter) and its complement side (a
+  pass gate, then an inverter) trip at different points: 15.3 ps at tt, 22.5 at tt 1.62 V 85 C, 25.7 at ff
+  1.62 V 85 C, 10.2 at ss 1.98 V -40 C.
+- Fix: the splitter in front of the delay, on sq_dir's fast edges, and a chain of the same two stages for
+  each of its outputs, with an inverter at each chain's end (doc/comparator-path.md, "The direct path"). The
+  XOR's two rising edges come through the same transitions of identical chains, so the rise-fall difference
+  and the end inverters' trip point drop out of e_r; what is left is the squared input's error and the front
+  splitter's offset. Suppression at least 25.4 dB at all seventeen crossings and four input extremes
+  (doc/crossings.md), 26.0 dB at ss_cold (the listed miss, 24.2 dB before).
+- Attempts, each on the extracted netlist with the change pasted in and its schematic copy alike:
+  1. An inverter in front of the dd splitter, the XOR's data inputs swapped: the new inverter trips on dd's
+     ramp itself, and the splitter's skew then ran from -0.4 ps at tt to +17.8 at ss_cold and -12 at 1.62 V
+     85 C, twice the spread before.
+  2. The two chains with a balanced front splitter (pass gate 2 / 4 um, first inverter 2 / 5 um): the
+     offset's spread over the crossings fell to 6.4 ps, but it sat at +10.6 ps at tt, where it added to the
+     squared input's positive error at 1.2 Vpp (25.3 dB at tt, 0.66 GHz).
+  3. The offset set by a narrower pass gate (1.5 / 3 um: -17 ps at tt) or a stronger first inverter (P 10
+     um: -30 ps): each widened the offset's spread to 12 ps, since both knobs act more at 1.62 V. With the
+     pass gate at 1.75 / 3.5 um every case met but ss 1.98 V -40 C at 1.2 Vpp (23.5 dB), on the first
+     drawing; the drawn XOR then cut e_f at most crossings (doc/crossings.md), which widened the window, and
+     a 6.4 um first pfet with 7.45 um capacitors was kept (with 7.8 um capacitors, first pfets of 6, 6.25, 6.5
+     and 7 um read 24.4, 25.0, 24.9 and 23.4 dB at the worst case).
+- Also: the offset (-12 to -2 ps) balances the squared input's duty error, which runs from -12 ps at
+  ss_cold, 0.3 Vpp, 0.66 GHz to +31 ps at ss 1.98 V -40 C, 1.2 Vpp; the worst cases of both signs sit at
+  25.4 to 26.0 dB. A duty-correcting squarer would widen that margin (squarer_duty in signoff/pending).
+- Also: a fresh reviewer, given the specification and the new plan, found the plan's rise-fall and trip-point
+  claims held and the chains' mismatch small (2 ps sigma in their own stand-in); it showed that the squared
+  input's error at 1.2 Vpp, ss 1.98 V -40 C could not be balanced with the plan's first offset (+3.1 ps, since
+  moved to -1.8 ps there), and named the splitter's dependence on sq_dir's edge speed, the capacitors'
+  tracking of the passives (the crossings ss_rc_low and ff_rc_high: 45.9 to 54.0% duty), power and the
+  chains' layout match as risks. The squarer's direct driver (10 / 27.5 um) now drives the front splitter,
+  and sq_dir comes 9 to 16 ps after sq_int (squarer bench, schematic).
+- Also: costs. Four capacitors and their crowbar current: 7.1 to 7.4 mW at tt and 0.6 GHz (6.1 to 6.5
+  before); the core is 11510 um2 (10051). The mismatch row reads 20.9 dB (mean 36.9, sigma 5.3, least draw
+  29.1; 21.2 dB with mean 30.3 and least 26.1 before): the draws' dB figure spreads wider at a higher mean,
+  and the row is met with less margin although every draw is better than the least before.
