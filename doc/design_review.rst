@@ -225,18 +225,17 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
        (comparator path) at 0.3 Vpp, 0.66 GHz.
      - blocks
      - The harmonic extractor prints e_r_ps and e_f_ps in every doubler and core run, with known-answer tests
-       (either edge, both orders, the law against the spectrum). The design fix is the alternate-edge work,
-       still open.
-     - Doubler at ss_cold, 0.3 Vpp, 0.66 GHz: e_r 19.6, e_f 20.9 ps, fin suppression 24.2 dB with the
-       direct path of R-17 (CI of 3c98b2a, extracted; open, signoff/pending); tests/test_harmonics.py.
+       (either edge, both orders, the law against the spectrum). The direct path's splitter stands in front of
+       the delay, with a chain for each output (R-23).
+     - Doubler at ss_cold, 0.3 Vpp, 0.66 GHz: e_r 21.6, e_f 8.5 ps, fin suppression 26.0 dB (signoff run of
+       b8d046e, extracted); tests/test_harmonics.py.
    * - R-10
      - Mismatch: the comparator path carries most of the spread (\|e_f\| mean 10.0, spread 5.9 ps).
      - blocks
-     - Open until the alternate-edge work: a mismatch budget by device group, sigma of e_r and e_f at most
-       2.5 ps each.
-     - Row fin_suppression_mismatch 21.2 dB, met, with the direct path of R-17 (mean 30.3, sigma 3.0, least
-       26.1; \|e_f\| 12.5 ps with a spread of 4.5, \|e_r\| 8.1 with 5.1; CI of 3c98b2a, extracted, settled
-       runs). The sigmas of e_r and e_f are still over 2.5 ps.
+     - Open: a mismatch budget by device group, sigma of e_r and e_f at most 2.5 ps each.
+     - Row fin_suppression_mismatch 20.9 dB, met (mean 36.9, sigma 5.3, least 29.1; \|e_f\| 5.9 ps with a
+       spread of 3.7, \|e_r\| 4.5 with 3.8; signoff run of b8d046e, extracted, settled runs). The sigmas of
+       e_r and e_f are still over 2.5 ps.
    * - R-11
      - The dead-input runs were duplicates: scenario 1 reads the same at 0.3 and 1.2 Vpp.
      - minor

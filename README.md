@@ -140,14 +140,14 @@ value, so the fault check does not count it caught; it stands in signoff/pending
 CI prints the simulation time by bench (scripts/ci_times.py; the flow's place and route on its own line,
 outside the simulation total) and its wall time. Machines differ about four times per core, so CI's cost is
 judged against commit 9967f5c's on the same machine. On one machine (8 cores), with one clean-clone CI
-right after the other, cf54b8c took 562 s and 51.0 core-minutes of simulation and 9967f5c 704 s and 78.2
-(0.65): the self-test 21.6 over 33 runs against 45.3 over 39, the doubler 14.9 over 44 runs of 140 ns
-against 13.6 over 44 of 80 ns, the core's bench 2.2 against 9.6, the model's benches 4.2 (the model bench
-2.5, model_mc 1.3, model_blocks and its fault 0.4), the duty at the crossings 1.2 over 8 runs of 60 ns, and
-the flow 71 s of place and route outside that total. An earlier pair, 3c98b2a (the crossings' runs then
-140 ns) and 9967f5c, read 54.6 against 80.3 (0.68). In both pairs the start-up bench and its fault, which
-the two commits share, took 9 and 16% longer in the CI of 9967f5c, so the machine's own drift is of the
-size of the margin to the 0.75 ceiling (signoff/pending, ci_time; design notes 40 and 41).
+right after the other, f0ac5e2 took 495 s and 45.8 core-minutes of simulation and 9967f5c 507 s and 57.3
+(0.80, over the project's 0.75 ceiling): the self-test 17.4 over 33 runs against 34.5 over 39, the doubler
+11.5 over 44 runs of 140 ns against 9.8 over 44 of 80 ns, the core's bench 1.8 against 5.8, the model's
+benches 3.7, the duty at two crossings 1.1 over 8 runs of 60 ns, the input-frequency suppression at three
+crossings 4.5 over 12 runs of 200 ns, and the flow 54 s of place and route outside that total. The start-up
+bench and its fault, which the two commits share, took the same time in both. The three crossings' runs are
+what takes the ratio over the ceiling; signoff/pending (ci_time) and design notes 42 give the attempts to
+offset them.
 
 ## Files
 

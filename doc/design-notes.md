@@ -612,3 +612,13 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   before); the core is 11510 um2 (10051). The mismatch row reads 20.9 dB (mean 36.9, sigma 5.3, least draw
   29.1; 21.2 dB with mean 30.3 and least 26.1 before): the draws' dB figure spreads wider at a higher mean,
   and the row is met with less margin although every draw is better than the least before.
+- Also: CI's cost. The three crossings' 12 doubler runs of 200 ns take 4.5 core-minutes. One clean-clone
+  CI right after the other on this machine: f0ac5e2 45.8 core-minutes against 57.3 for 9967f5c (0.80, over
+  the 0.75 ceiling; 0.72 without the crossings' runs), with the start-up bench and its fault at the same
+  time in both, so without the drift that flattered the earlier pairs (0.65 and 0.68). Tried to offset it:
+  140 ns crossing runs (the settling rows fail by up to 7.2 ps at ss, 1.62 V, 85 C, and at ss, 1.98 V,
+  -40 C, 1.2 Vpp the suppression still rises from 24.85 dB at 140 ns to 25.38 at 200); Gear integration in
+  the doubler bench (no faster); a 200 ps noise step in the dead-input self-test runs (23% off those runs,
+  but a different stimulus: 26 output-prescaler edges against 35, not kept); a start-up current into the
+  decision stage's gate from the bench's top level (it does not reach the extracted node). The miss is
+  listed in signoff/pending (ci_time).
