@@ -99,7 +99,8 @@ cells/insdbl_comparator.spice and cells/insdbl_xor.spice and in doc/design-notes
   inverters followed the supply but not the process and temperature that the comparator follows, and the
   duty left its row where supply and temperature part from the process (note 41). The direct path is now
   the one described below.
-- Splitters: their output inverters N 3 / P 7.5, first inverters' pfets 5 um (note 27).
+- Splitters: the cmp splitter's output inverters N 3 / P 7.5 and first pfet 5 um (note 27); the direct
+  path's splitter stands in front of its delay chains (below, note 42).
 
 Figures of the built circuit are in README.md and doc/design_review.rst, each with its run.
 
