@@ -325,12 +325,11 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
        run at ss_cold stops doubling; its row gives no value there, and the fault check counts that as an
        error, not a catch.
      - risks
-     - None: the slip stays as planted and is listed (signoff/pending); at tt and ff_hot its row reads 38.5
-       and 40.7% against 44 to 56%.
-     - Fault check (CI of 3c98b2a).
+     - None: the slip stays as planted and is listed (signoff/pending); at tt and ff_hot its row reads 40.4
+       and 42.4% against 44 to 56%.
+     - Fault check (signoff run of b8d046e).
    * - R-23
-     - e_r parted at supply-temperature crossings: 23.2 dB at tt, 1.62 V, 85 C. Review of the two-chain fix:
-       the squared input's 1.2 Vpp error binds.
+     - e_r parted at supply-temperature crossings: 23.2 dB at tt, 1.62 V, 85 C. Review: squared-input error binds.
      - blocks
-     - Front splitter, two identical chains, offset balanced (design notes 42).
-     - signoff/insdbl_fin_crossings.toml; doc/crossings.md.
+     - Front splitter, two identical chains (design notes 42).
+     - insdbl_fin_crossings.toml: least 25.4 dB (signoff run of b8d046e, extracted).

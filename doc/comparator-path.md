@@ -142,8 +142,8 @@ since it fires at the triangle's mean). The chains' falling edges at db and dt a
 XOR only needs the unselected input settled before the next comparator edge, a quarter period later.
 
 Each stage is two units of the symmetric cell that i2 uses (nfet_01v8_lvt 2.5/0.35 in five fingers,
-nfet_01v8 1/0.15 and pfet_01v8_lvt 7.5/0.35 in five fingers, a unit), driving a cap_mim_m3_1 of 7.8 by 7.8 um,
-about 125 fF, which is most of the node's load once the wiring (about 25 fF) and the next gates are counted.
+nfet_01v8 1/0.15 and pfet_01v8_lvt 7.5/0.35 in five fingers, a unit), driving a cap_mim_m3_1 of 7.45 by 7.45 um,
+about 110 fF, which is most of the node's load once the wiring (about 25 fF) and the next gates are counted.
 The capacitor brings the cap corner into the stage's delay, as the integrator's T/16RC term has it. The second
 stage takes the first one's slow ramp, on which its standard-Vt nfet turns on late, so it has 14 lvt nfet
 fingers in place of 10, which speeds the pull-down that the rising edges take. Two units a stage, rather than
@@ -152,12 +152,13 @@ delay.
 
 The front splitter is the cmp splitter's kind (two inverters against a pass gate held on and one inverter),
 with N 6 / P 15 um last inverters for the first stages' 70 fF of gates. Its skew sets the offset that adds to
-the squared input's duty error in e_r. Balanced (pass gate 2 / 4 um) the sq_dir-falling path's edge comes
-10.6 ps late at tt; a narrower pass gate or a stronger first inverter moves it earlier, but also widens its
-spread over supply, because the pass gate slows more than the inverter at 1.62 V. The pass gate is 1.75 / 3.5
-um, which leaves the offset between -2.2 and +5.3 ps over the crossings (+3.1 ps at tt), the value for which
-the worst cases at 0.3 Vpp (where the squared input's error is most negative, down to -12 ps) and at 1.2 Vpp
-(most positive, up to +31 ps at ss, 1.98 V, -40 C) balance.
+the squared input's duty error in e_r. Balanced (pass gate 2 / 4 um, first inverter 2 / 5 um) the edge after
+sq_dir falls comes 10.6 ps late at tt; a narrower pass gate or a stronger first inverter moves it earlier,
+but also widens its spread over supply, because both act more at 1.62 V. The pass gate is 1.75 / 3.5 um and
+the first inverter's pfet 6.4 um, which leaves the offset at -5.2 ps at tt and -11.9 to -1.8 ps over the
+crossings (doubler bench, extracted, outside CI, with the squared input's error taken from the one-chain
+circuit's runs), the value for which the worst cases at 0.3 Vpp (where the squared input's error is most
+negative, down to -12 ps) and at 1.2 Vpp (most positive, up to +31 ps at ss, 1.98 V, -40 C) balance.
 
 scripts/direct_table.py measures candidate stages at tt and at the twelve crossings of 1.62 and 1.98 V with
 -40 and 85 C (ss with high passives, ff with low), and fits each delay's change per step of process,
