@@ -71,7 +71,8 @@ test: setup
 	echo "== CI wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-pytest: setup
+# The known-answer tests, and the drawn core's implant enclosure (tests/test_implant_enclosure.py).
+pytest: setup layout
 	python3 -m pytest -q tests
 
 signoff: setup extracted

@@ -25,7 +25,8 @@ self-test logic's bench and flow) showed in that work; they name the clean-clone
 of 0e9182a". R-17 is the duty fault at the crossings of supply and temperature, and R-18 to R-22 come from a
 fresh review of the direct path that replaced the six inverters (doc/comparator-path.md, "The direct path"),
 given only the specification and that plan, and from the fault check that followed; they name the clean-clone
-CI of commit 3c98b2a as "CI of 3c98b2a".
+CI of commit 3c98b2a as "CI of 3c98b2a". R-24 is a layout fault that `signoff run` does not show, a break of
+the kit's implant enclosure rules reported in the project's issues.
 
 Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
 
@@ -333,3 +334,9 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
      - blocks
      - Front splitter, two identical chains (design notes 42).
      - insdbl_fin_crossings.toml: least 25.4 dB (signoff run of b8d046e, extracted).
+   * - R-24
+     - The main row's tap strips ended flush with nsdm and psdm at the core's edges: nsd.5a and psd.5a, two
+       shortfalls each of 0.125 um at (0, 16.87), (220.63, 16.87) and (0, 0.24), (220.63, 0.24).
+     - blocks
+     - The strips' implant reaches 0.125 um past their ends (design notes 43).
+     - tests/test_implant_enclosure.py on build/gds/insdbl_core.gds: no shortfall (scripts/implant_enclosure.py).

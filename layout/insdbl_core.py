@@ -522,7 +522,9 @@ def tap_strip(canvas, x0, x1, y0, pmos_tap, net):
     canvas.box(MET1, x0, y0, x1, y0 + RAIL, net)
     t0, t1 = y0 + 0.07, y0 + RAIL - 0.07
     canvas.box(TAP, x0, t0, x1, t1)
-    canvas.box(NSDM if pmos_tap else PSDM, x0, t0 - 0.125, x1, t1 + 0.125)
+    # The implant encloses the tap by 0.125 um on all four sides (nsd.5a, psd.5a), its ends too: a strip that
+    # ends at the core's edge has no implant beyond it to borrow.
+    canvas.box(NSDM if pmos_tap else PSDM, x0 - 0.125, t0 - 0.125, x1 + 0.125, t1 + 0.125)
     canvas.box(LI, x0, t0, x1, t1, net)
     licon_row(canvas, x0 + 0.05 + 0.12, x1 - 0.05 - 0.12, (t0 + t1) / 2)
     licon_row(canvas, x0 + 0.1, x1 - 0.1, (t0 + t1) / 2, space=0.19, layer=MCON)

@@ -90,6 +90,11 @@ stage and the two prescalers stay schematic. The core's area is 11510 um2, 0.011
 figure insdbl_core.area_um2); the core of the 0.18 um doubler in "An L-Band CMOS Frequency Doubler using a
 Time-Delay Technique" (section II) took about 0.015 mm2.
 
+Every diffusion and tap of the core lies 0.125 um inside its implant, butting edges apart (the kit's rules
+nsd.5a and psd.5a). The kit's KLayout deck that `signoff run` uses has no such rule and Magic reads the
+implants into its diffusion types, so scripts/implant_enclosure.py checks it on build/gds/insdbl_core.gds
+(tests/test_implant_enclosure.py, in `make test`): no shortfall.
+
 ![The drawn core](doc/insdbl_core_layout.png)
 
 The picture comes from `$PYTHON_EXE layout/plot.py build/gds/insdbl_core.gds doc/insdbl_core_layout.png`.
@@ -149,6 +154,13 @@ bench and its fault, which the two commits share, took the same time in both. Th
 what takes the ratio over the ceiling; signoff/pending (ci_time) and design notes 42 give the attempts to
 offset them.
 
+## Known issues
+
+Breaks of the kit's rules or of the project's own limits that `signoff run` does not show, each by the name
+it has in the issue that reported it, with its figure: none open. The own checks that stand in for such
+rules are in `make test`: the implant enclosure of diffusion and tap (insdbl_core:drc:insdbl_core/nsd.5a,
+insdbl_core:drc:insdbl_core/psd.5a), no shortfall on the drawn core.
+
 ## Files
 
 - cells/ — one block a file, hand-written SPICE subcircuits with the reason for each size beside it:
@@ -169,7 +181,8 @@ offset them.
 - flow/ — config.mk, selftest.sdc, two small hooks and run.sh: the stock OpenROAD flow on sky130hd.
 - scripts/ — harmonics.py (the harmonic extractor: ratio, duty, spurs, each path's alternate-edge error, and
   the two-window settling check), settle.py (the start-up measure), coldstart_compare.py,
-  merge_fingers.py (the extracted core's parallel fingers as m copies), the sizing-table builders
+  merge_fingers.py (the extracted core's parallel fingers as m copies), implant_enclosure.py (the drawn
+  core's implant enclosure of diffusion and tap), the sizing-table builders
   (gmid_table.py, inv_table.py, centred_table.py, sym_table.py, on kit.py) and their tables in
   scripts/tables/ (generated, each saying by which script).
 - tests/ — pytest known-answer tests (the harmonic extractor, the model and its block measurement, and the

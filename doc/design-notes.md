@@ -622,3 +622,12 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   but a different stimulus: 26 output-prescaler edges against 35, not kept); a start-up current into the
   decision stage's gate from the bench's top level (it does not reach the extracted node). The miss is
   listed in signoff/pending (ci_time).
+
+## 43. The main row's tap strips ended flush with their implant (R-24)
+- Seen: the supply rails' tap strips along the comparator, XOR and squarer row run to the core's left and
+  right edges (x = 0 and 220.63 um), where nsdm and psdm ended with the tap: four shortfalls of the 0.125 um
+  enclosure (nsd.5a at y = 16.87, psd.5a at y = 0.24). `signoff run` passed DRC: the kit's KLayout deck it
+  uses has no implant enclosure rule, and Magic reads the implant into its diffusion types.
+- Fix: each tap strip's implant reaches 0.125 um past the strip's ends (layout/insdbl_core.py, tap_strip),
+  inside the core's bounding box (area 11510 um2 as before); Magic's extracted netlist is the same file.
+  scripts/implant_enclosure.py checks the rule on the drawn core in `make test`: no shortfall.
