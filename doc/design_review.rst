@@ -339,4 +339,5 @@ Severity: **blocks** a row of the specification, **risks** a row, or **minor**.
        shortfalls each of 0.125 um at (0, 16.87), (220.63, 16.87) and (0, 0.24), (220.63, 0.24).
      - blocks
      - The strips' implant reaches 0.125 um past their ends (design notes 43).
-     - tests/test_implant_enclosure.py on build/gds/insdbl_core.gds: no shortfall (scripts/implant_enclosure.py).
+     - tests/test_implant_enclosure.py on build/gds/insdbl_core.gds: no shortfall (clean-clone CI of
+       30dc4d9).

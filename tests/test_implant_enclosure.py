@@ -65,7 +65,7 @@ def test_shape_in_a_referenced_cell():
     assert places(top) == {"nsd.5a": [], "psd.5a": [(5.5, 6.062)]}
 
 
-def test_unread_cell_exits_2(tmp_path):
+def test_exit_codes(tmp_path):
     lib = gdstk.Library()
     lib.add(cell((ie.DIFF, 0, 0, 1, 1), (NSDM, 0, -0.125, 1.125, 1.125), name="a"))
     path = tmp_path / "a.gds"

@@ -93,7 +93,7 @@ Time-Delay Technique" (section II) took about 0.015 mm2.
 Every diffusion and tap of the core lies 0.125 um inside its implant, butting edges apart (the kit's rules
 nsd.5a and psd.5a). The kit's KLayout deck that `signoff run` uses has no such rule and Magic reads the
 implants into its diffusion types, so scripts/implant_enclosure.py checks it on build/gds/insdbl_core.gds
-(tests/test_implant_enclosure.py, in `make test`): no shortfall.
+(tests/test_implant_enclosure.py, in `make test`). The clean-clone CI of 30dc4d9 found no shortfall.
 
 ![The drawn core](doc/insdbl_core_layout.png)
 
@@ -156,10 +156,10 @@ offset them.
 
 ## Known issues
 
-Breaks of the kit's rules or of the project's own limits that `signoff run` does not show, each by the name
-it has in the issue that reported it, with its figure: none open. The own checks that stand in for such
-rules are in `make test`: the implant enclosure of diffusion and tap (insdbl_core:drc:insdbl_core/nsd.5a,
-insdbl_core:drc:insdbl_core/psd.5a), no shortfall on the drawn core.
+Breaks of the kit's rules or of the project's own limits that `signoff run` does not show are listed here,
+each by the name it has in the issue that reported it, with its figure. None is open. The implant enclosure
+rules insdbl_core:drc:insdbl_core/nsd.5a and insdbl_core:drc:insdbl_core/psd.5a are met, and the project's
+own check holds them (The drawn core, above).
 
 ## Files
 

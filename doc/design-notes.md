@@ -628,6 +628,8 @@ made them (bench, corner, conditions) and are schematic-level unless marked othe
   right edges (x = 0 and 220.63 um), where nsdm and psdm ended with the tap: four shortfalls of the 0.125 um
   enclosure (nsd.5a at y = 16.87, psd.5a at y = 0.24). `signoff run` passed DRC: the kit's KLayout deck it
   uses has no implant enclosure rule, and Magic reads the implant into its diffusion types.
-- Fix: each tap strip's implant reaches 0.125 um past the strip's ends (layout/insdbl_core.py, tap_strip),
-  inside the core's bounding box (area 11510 um2 as before); Magic's extracted netlist is the same file.
-  scripts/implant_enclosure.py checks the rule on the drawn core in `make test`: no shortfall.
+- Fix: each tap strip's implant reaches 0.125 um past the strip's ends (layout/insdbl_core.py, tap_strip).
+  It stays inside the core's bounding box, so the area is 11510 um2 as before (signoff run of
+  insdbl_core.toml on 30dc4d9), and `make extracted` writes the same netlist as before the change.
+  scripts/implant_enclosure.py checks the rule on the drawn core in `make test`, with no shortfall in the
+  clean-clone CI of 30dc4d9.
