@@ -150,9 +150,10 @@ right after the other, f0ac5e2 took 495 s and 45.8 core-minutes of simulation an
 11.5 over 44 runs of 140 ns against 9.8 over 44 of 80 ns, the core's bench 1.8 against 5.8, the model's
 benches 3.7, the duty at two crossings 1.1 over 8 runs of 60 ns, the input-frequency suppression at three
 crossings 4.5 over 12 runs of 200 ns, and the flow 54 s of place and route outside that total. The start-up
-bench and its fault, which the two commits share, took the same time in both. The three crossings' runs are
-what takes the ratio over the ceiling; signoff/pending (ci_time) and design notes 42 give the attempts to
-offset them.
+bench and its fault, which the two commits share, took the same time in both. A second such pair, 9967f5c
+then da6cb65 (whose simulated circuits are those of f0ac5e2), read 66.9 against 55.7 core-minutes (0.83).
+The three crossings' runs are what takes the ratio over the ceiling; signoff/pending (ci_time) and design
+notes 42 give the attempts to offset them.
 
 ## Known issues
 
